@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# Makefile  set-up, main run, tests and sign-off of swale-pump
+# ------------------------------------------------------------------------------
+
+CONFIG  := signoff/swale_pump.toml
+PYTHON  ?= python3
+
+export OMP_NUM_THREADS := 1
+
+.PHONY: setup run test pytest signoff array sims clean
+
+# ==============================================================================
+# Set-up
+# ==============================================================================
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# ==============================================================================
+# Main run: whole circuit at typical
+# ==============================================================================
+
+run: array
+	signoff sim $(CONFIG) loop_gain --corner tt
+
+# ==============================================================================
+# Tests
+# ==============================================================================
+
+test: pytest signoff
+
+pytest: array
+	$(PYTHON) -m pytest -q tests
+
+signoff: array
+	signoff run $(CONFIG)
+
+# ==============================================================================
+# Generated sources
+# ==============================================================================
+
+array:
+	$(PYTHON) scripts/gen_dac_array.py --check
+
+clean:
+	rm -rf build

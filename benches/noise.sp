@@ -1,0 +1,36 @@
+noise: differential output noise current, code 255, both switches on
+* ------------------------------------------------------------------------------
+* noise.sp  pump output noise current from .noise
+* ------------------------------------------------------------------------------
+
+.include ../circuits/swale_dac.spice
+
+.param vdd=3.3 iref=10u code=255 fstrim=8 baltrim=8
+.include pins.inc
+.include pump_core.inc
+
+vdd   vdd 0 {vdd}
+iiref vdd iref dc {iref} ac 1
+
+* both switches held on
+vupin upin 0 {vdd}
+vdnin dnin 0 {vdd}
+rup   upin up 1k
+rdn   dnin dn 1k
+
+vmp   vgp vcmnode 0
+vmn   vgn vcmnode 0
+ccm   vcmnode 0 208p
+
+* i_d = (i_vgp - i_vgn)/2 read as a voltage, 1 V per A
+hid   idout 0 poly(2) vmp vmn 0 0.5 -0.5
+
+.control
+noise v(idout) iiref dec 10 1e5 1e7
+setplot noise1
+let id_pa = onoise_spectrum[10]*1e12
+let f_check = frequency[10]
+print id_pa f_check
+.endc
+
+.end

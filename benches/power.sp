@@ -1,0 +1,28 @@
+power: supply power of the whole circuit at code 255
+* ------------------------------------------------------------------------------
+* power.sp  whole-circuit supply power in lock-like pumping
+* ------------------------------------------------------------------------------
+
+.include ../circuits/swale_pump.spice
+.include ../circuits/swale_dac.spice
+
+.param vdd=3.3 iref=10u code=255 fstrim=8 baltrim=8
+.include pins.inc
+.include whole.inc
+
+vdd   vdd 0 {vdd}
+iiref vdd iref {iref}
+
+* equal overlapping UP and DN pulses at 10 MHz, as in lock
+vupin upin 0 pulse(0 {vdd} 20n 0.2n 0.2n 4.8n 100n)
+vdnin dnin 0 pulse(0 {vdd} 20n 0.2n 0.2n 4.8n 100n)
+rup   upin up 1k
+rdn   dnin dn 1k
+
+.tran 1n 600n
+
+.meas tran isupply avg par('-i(vdd)') from=400n to=600n
+.meas tran mw param='isupply*vdd*1e3'
+.meas tran ocm_v find par('(v(outp)+v(outn))/2') at=600n
+
+.end

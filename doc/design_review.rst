@@ -1,0 +1,142 @@
+..
+   ------------------------------------------------------------------------------
+   design_review.rst  review findings against the plan and their cover
+   ------------------------------------------------------------------------------
+
+==========================
+swale-pump design review
+==========================
+
+1. Review of the plan
+=====================
+
+The plan was reviewed before any circuit existed, by reading the specification
+and the plan and working concrete cases through them at the worst corner. Each
+accepted finding has a failing case, a fix in the plan or in the circuit, and a
+run that covers it. The table below lists the eleven findings of the first
+review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run
+   * - 1
+     - A single 5 ns UP pulse at code 255 into the integrator at ss, -40 C,
+       3.0 V: a class-A OTA with 150 uA output branches cannot sink 319 uA,
+       VGP rises by about 0.3 V and the P cascode leaves saturation.
+     - serious
+     - C3 = 10 pF across VGP and VGN takes the pulse charge (about 80 mV a
+       side), and the OTA output branches carry 250 uA.
+     - loop_gain at code 255, every corner
+   * - 2
+     - pulse8 with VGP and VGN forced to VCM opens the input servo loop, so
+       its offset rails nctl and moves the code-8 pulse by up to 5 %.
+     - serious
+     - Pump benches hold only the differential through two 0 V sources to
+       one node with 2 x (C1 + C2). The continuous servo path (section 2,
+       case 1) also closes the servo in the operating point.
+     - every pump bench prints nctl
+   * - 3
+     - balance_8 at ss_cold with the trim set at code 255: at 10 uA the
+       degeneration is 8 mV, so pair mismatch cannot be trimmed out.
+     - serious
+     - P1, P2 and P3 have 200 um2 of gate, N0, N1 and N2 have 288 um2, all
+       cascoded.
+     - balance, 5 samples at every corner
+   * - 4
+     - A trim that moves only P1 against P2 reaches half its range in net
+       charge.
+     - serious
+     - The balance trim moves P1 together with N2 against P2 and N1.
+     - balance, 5 samples at every corner
+   * - 5
+     - pulse_up_8 judged against code x 1.25 uA with nominal trims uses most
+       of the 5 % on the iref spread, and 0.1 V switches carry about 90 fC.
+     - serious
+     - The pulse is judged against the DC code-8 current of the same run.
+       Switches drop about 0.25 V at full scale and have half-size dummies.
+     - pulse8 at every corner
+   * - 6
+     - UP held 20 us at code 8 with a wrong VCO band saturates the output,
+       and recovery takes 32 times longer than at code 255.
+     - serious
+     - No anti-windup circuit. The recovery is measured and stated, and the
+       VCO band must be selected before the loop closes.
+     - windup at codes 8 and 255
+   * - 7
+     - Both switches on in a whole-circuit AC bench leave the differential
+       remainder without a DC path.
+     - moderate
+     - Whole-circuit benches add a bench-only 10 Mohm across each feedback
+       network, and AC benches keep the switches off.
+     - ota_loop, cmfb_loop, whole-circuit transients
+   * - 8
+     - Wiring by port order alone gives positive feedback, or UP lowering
+       V_od.
+     - moderate
+     - Filter from outn to vgp and from outp to vgn, VGP on the
+       non-inverting input, UP raises V_od.
+     - loop_gain is signed, so a falling step fails transfer_typical
+   * - 9
+     - A full-scale pulse moves VGP by 0.2 V and each steering node loses
+       C x dV to REP.
+     - moderate
+     - C3 limits the excursion to about 80 mV, steering nodes are kept near
+       0.2 pF, and the loss is the same share at every code.
+     - gain_flatness on the whole circuit
+   * - 10
+     - A sign-off with about 90 transients of the extracted array in the
+       balance bench alone.
+     - moderate
+     - baltrim by interpolation from two transients and one check, and
+       faults aimed at short benches.
+     - CPU time of each bench in the README
+   * - 11
+     - At a 10 MHz reference the 59 degrees of the loop are continuous-time
+       only, and sampling costs about 11 degrees.
+     - moderate
+     - C2 lowered to 4 pF, giving 66 degrees continuous and about 54
+       degrees sampled.
+     - stated in the datasheet
+
+2. Second review
+================
+
+A second reading of the plan raised three cases. Each was checked by the
+shortest run that could show it, and each that held is kept as a row of the
+project's own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 30 26
+
+   * - No.
+     - Failing case
+     - Fix or reason for none
+     - Covering run
+   * - 1
+     - At code 8 the servo acts only during the pulses, with 2.5 fC of
+       authority a side per cycle, while switch injection and width errors
+       of about 1 fC fall on one polarity only. The input common mode then
+       drifts by about 0.1 mV/us.
+     - A continuous servo path of +-0.5 uA a side, fixed and independent of
+       the code, drives both virtual grounds from nctl between pulses as
+       well.
+     - balance prints nctl at codes 8 and 255, servo_loop
+   * - 2
+     - Source headroom was budgeted at -40 C, but slow transistors at 85 C
+       and 3.0 V need more, and no sign-off corner has that crossing.
+     - The full-scale trim and balance rows are also run at ss, 3.0 V,
+       85 C as project rows.
+     - fs_trimmed_ss_hot, balance_255_ss_hot, balance_8_ss_hot
+   * - 3
+     - No row checks the absolute pump charge at code 8, so a fixed 1 uA
+       error passes every row.
+     - The balance bench sets the full-scale trim as production does and
+       measures single UP and DN pulses at code 8 against 10 uA x 5 ns.
+     - pulse8_abs_up, pulse8_abs_dn

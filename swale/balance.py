@@ -1,0 +1,148 @@
+# ------------------------------------------------------------------------------
+# balance.py  UP/DN balance trim search and net-charge measurement
+# ------------------------------------------------------------------------------
+"""Finds baltrim at code 255, 3.3 V and 27 C on one mismatch sample, then
+measures the net differential charge per cycle at codes 255 and 8 at the
+corner, with equal 5 ns UP and DN pulses."""
+
+import os
+import sys
+from pathlib import Path
+
+from swale import fs_trim, ngspice
+
+UNIT = 1.25e-6
+WIDTH = 5e-9
+TRIM_LOW, TRIM_HIGH = 4, 12
+TRIM_CODES = range(16)
+TRIM_VDD, TRIM_TEMP = 3.3, 27.0
+
+DECK = """balance run {name}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/circuits/swale_dac.spice"
+.temp {temp}
+.param vdd={vdd} iref={iref} code={code} fstrim={fstrim} baltrim={baltrim}
+.include "{root}/benches/pins.inc"
+.include "{root}/benches/pump_core.inc"
+
+vdd   vdd 0 {{vdd}}
+iiref vdd iref {{iref}}
+
+* equal UP and DN pulses at 10 MHz; single UP and DN pulses after them
+vupin upin 0 pwl(0 0 {pulses_up})
+vdnin dnin 0 pwl(0 0 {pulses_dn})
+rup   upin up 1k
+rdn   dnin dn 1k
+
+vmp   vgp vcmnode 0
+vmn   vgn vcmnode 0
+ccm   vcmnode 0 208p
+
+.control
+tran 0.5n {stop}n
+let id = (i(vmp) - i(vmn))/2
+meas tran net integ id from=215n to=315n
+meas tran qup integ id from=395n to=495n
+meas tran qdn integ id from=495n to=595n
+meas tran nctl_v find v(nctl) at=315n
+print net qup qdn nctl_v
+.endc
+.end
+"""
+
+
+def edges(starts, vdd):
+    """PWL points of 5 ns pulses (200 ps edges, 50 % width 5 ns) from these start times in ns."""
+    points = []
+    for start in starts:
+        points += [f"{start}n 0", f"{start + 0.2:.1f}n {vdd}", f"{start + 5.0:.1f}n {vdd}", f"{start + 5.2:.1f}n 0"]
+    return " ".join(points)
+
+
+def simulate(settings, name, code, baltrim, fstrim, vdd, temp, single=False):
+    """Net charge of one cycle, and the single UP and DN pulse charges when asked."""
+    pairs = [20, 120, 220]
+    up = pairs + ([400] if single else [])
+    dn = pairs + ([500] if single else [])
+    text = DECK.format(
+        name=name, header=settings["header"], netlist=settings["netlist"], root=settings["root"],
+        temp=temp, vdd=vdd, iref=settings["iref"], code=code, fstrim=fstrim, baltrim=baltrim,
+        pulses_up=edges(up, vdd), pulses_dn=edges(dn, vdd), stop=600 if single else 320)
+    values = ngspice.run(text, settings["folder"], name)
+    return values
+
+
+def share_pct(net, code):
+    """Net charge as a share of one pulse's nominal charge at this code."""
+    return 100 * net / (code * UNIT * WIDTH)
+
+
+def pick_trim(share_low, share_high, low=TRIM_LOW, high=TRIM_HIGH):
+    """The balance code that interpolates the net share to zero, within 0..15."""
+    slope = (share_high - share_low) / (high - low)
+    if slope == 0:
+        raise ValueError("the balance trim does not move the net charge")
+    wanted = low - share_low / slope
+    return min(max(round(wanted), TRIM_CODES[0]), TRIM_CODES[-1]), slope
+
+
+def refine(trim, share, slope):
+    """One step towards zero when the checked code is off by more than half a step."""
+    if abs(share) <= abs(slope) / 2:
+        return trim
+    step = -1 if share * slope > 0 else 1
+    return min(max(trim + step, TRIM_CODES[0]), TRIM_CODES[-1])
+
+
+def settings_from(environment):
+    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_IREF")
+    missing = [name for name in needed if not environment.get(name)]
+    if missing:
+        raise SystemExit(f"balance: missing {', '.join(missing)}")
+    return {
+        "folder": Path(environment["SIGNOFF_DIR"]), "header": environment["SIGNOFF_HEADER"],
+        "netlist": environment["SIGNOFF_NETLIST"], "root": str(Path(__file__).resolve().parent.parent),
+        "vdd": float(environment["SIGNOFF_VDD"]), "temp": float(environment["SIGNOFF_TEMP"]),
+        "iref": float(environment["SIGNOFF_IREF"]),
+    }
+
+
+def main():
+    settings = settings_from(os.environ)
+
+    # full-scale trim, as production sets it
+    fstrim = fs_trim.find_code(settings)
+
+    # balance trim at code 255, 3.3 V and 27 C
+    shares = {}
+    for trim in (TRIM_LOW, TRIM_HIGH):
+        values = simulate(settings, f"trim{trim}", 255, trim, fstrim, TRIM_VDD, TRIM_TEMP)
+        shares[trim] = share_pct(values["net"], 255)
+    trim, slope = pick_trim(shares[TRIM_LOW], shares[TRIM_HIGH])
+    values = simulate(settings, f"check{trim}", 255, trim, fstrim, TRIM_VDD, TRIM_TEMP)
+    shares[trim] = share_pct(values["net"], 255)
+    better = refine(trim, shares[trim], slope)
+    if better != trim and better not in shares:
+        values = simulate(settings, f"check{better}", 255, better, fstrim, TRIM_VDD, TRIM_TEMP)
+        shares[better] = share_pct(values["net"], 255)
+    trim = min((trim, better), key=lambda code: abs(shares[code]))
+
+    # the corner
+    full = simulate(settings, "corner255", 255, trim, fstrim, settings["vdd"], settings["temp"])
+    low = simulate(settings, "corner8", 8, trim, fstrim, settings["vdd"], settings["temp"], single=True)
+    charge8 = 8 * UNIT * WIDTH
+    print(f"baltrim = {trim}")
+    print(f"fstrim = {fstrim}")
+    print(f"trim_slope_pct = {slope:.6g}")
+    print(f"net255_pct = {abs(share_pct(full['net'], 255)):.6g}")
+    print(f"net8_pct = {abs(share_pct(low['net'], 8)):.6g}")
+    print(f"up8_abs_pct = {(low['qup'] / charge8 - 1) * 100:.6g}")
+    print(f"dn8_abs_pct = {(-low['qdn'] / charge8 - 1) * 100:.6g}")
+    print(f"nctl255_v = {full['nctl_v']:.6g}")
+    print(f"nctl8_v = {low['nctl_v']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

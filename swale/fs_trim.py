@@ -1,0 +1,226 @@
+# ------------------------------------------------------------------------------
+# fs_trim.py  full-scale trim search and trimmed current at the corner
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+from swale import ngspice
+
+TARGET = 318.75e-6
+NOMINAL = 8
+CODES = range(16)
+TRIM_VDD, TRIM_TEMP = 3.3, 27.0
+FIRST_RATIO, STEP_RATIO = 0.92, 0.01
+
+RULE = "* " + "-" * 78
+
+# ==============================================================================
+# Deck
+# ==============================================================================
+
+BENCH = """\
+{rule}
+* Supply and reference
+{rule}
+vsup  vdd  0    {trim_vdd}
+iiref vdd  iref {{iref}}
+cref  iref 0    1p
+
+{rule}
+* Pump stage at code 255
+{rule}
+* nctl is tied to rep, which centres the input servo's share of the N mirror.
+xbias  iref ib_dac ib_ota ib_cmo ib_cmi ib_rep ib_steer vcm vdd 0 swale_bias
+xdac   ib_dac codes codes codes codes codes codes codes codes
++      fstrim0 fstrim1 fstrim2 fstrim3 idac vdd 0 swale_dac
+xsteer idac up dn baltrim0 baltrim1 baltrim2 baltrim3 rep vgp vgn rep ib_steer vdd 0 swale_steer
+xrep   rep vcm ib_rep vdd 0 swale_repbuf
+rlota  ib_ota 0 82k
+rlcmo  ib_cmo 0 82k
+rlcmi  ib_cmi 0 82k
+
+{rule}
+* Virtual grounds at VDD/2
+{rule}
+evg  vg  0   vdd 0 0.5
+vmp  vgp vg  0
+vmn  vgn vg  0
+
+{rule}
+* Static pins through 1 kohm
+{rule}
+rcode  vdd   codes    1k
+rup    vdd   up       1k
+rdn    0     dn       1k
+rbal0  0     baltrim0 1k
+rbal1  0     baltrim1 1k
+rbal2  0     baltrim2 1k
+rbal3  vdd   baltrim3 1k
+
+{rule}
+* Trim bits
+{rule}
+{trim_bits}
+"""
+
+# The trim is linear in the code, so the code is estimated from the nominal
+# run and only that code and its two neighbours are simulated.  Each trim
+# conditions run is a fresh operating point, because the vbn node carries the
+# gate area of the whole array and settles over microseconds.
+SEARCH = """\
+option temp={trim_temp}
+alter vsup dc={trim_vdd}
+{nominal_bits}
+op
+let ifs = (i(vmp) - i(vmn))/2
+let guess = nint((({first_ratio} + {step_ratio}*{nominal})*{target}/ifs - {first_ratio})/{step_ratio})
+if guess < {low}
+  let guess = {low}
+end
+if guess > {high}
+  let guess = {high}
+end
+let miss = abs(ifs - {target})
+set guess = "$&guess"
+set best = {nominal}
+set best_miss = "$&miss"
+let best_ifs = ifs
+set best_ifs = "$&best_ifs"
+{candidates}
+let fstrim = $best
+let ifs_trim_ua = $best_ifs*1e6
+print fstrim ifs_trim_ua
+"""
+
+CANDIDATE = """\
+let candidate = $guess + {offset}
+set candidate = "$&candidate"
+{bits}
+op
+let ifs = (i(vmp) - i(vmn))/2
+let miss = abs(ifs - {target})
+if miss < $best_miss
+  set best = $candidate
+  set best_miss = "$&miss"
+  set best_ifs = "$&ifs"
+end
+"""
+
+CORNER = """\
+option temp={temp}
+alter vsup dc={vdd}
+{nominal_bits}
+op
+let ifs_untrimmed_ua = (i(vmp) - i(vmn))/2*1e6
+print ifs_untrimmed_ua
+{trimmed_bits}
+op
+let ifs_ua = (i(vmp) - i(vmn))/2*1e6
+let error_pct = 100*(ifs_ua*1e-6/{target} - 1)
+print ifs_ua error_pct
+"""
+
+
+def trim_bits():
+    lines = []
+    for bit in range(4):
+        level = TRIM_VDD * (NOMINAL >> bit & 1)
+        lines += [f"vfsd{bit}  fs{bit}   0 {level:g}", f"rfs{bit}   fs{bit}   fstrim{bit} 1k"]
+    return "\n".join(lines)
+
+
+def hold_bits(code, vdd):
+    """Control lines that hold the trim pins at a code, which may be a shell variable such as $fstrim."""
+    lines = []
+    for bit in range(4):
+        lines.append(f"let level = {vdd}*(floor(({code})/{2 ** bit}) - 2*floor(({code})/{2 ** (bit + 1)}))")
+        lines.append(f"alter vfsd{bit} dc=$&level")
+    return "\n".join(lines)
+
+
+def deck(settings, control):
+    bench = BENCH.format(rule=RULE, trim_vdd=TRIM_VDD, trim_bits=trim_bits())
+    return "\n".join([
+        "fs_trim  full-scale trim of the DAC through the pump sources",
+        f'.include "{settings["header"]}"',
+        f'.include "{settings["netlist"]}"',
+        f'.include "{settings["root"]}/circuits/swale_dac.spice"',
+        ".options klu",
+        "",
+        bench,
+        ".control",
+        control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def search_text():
+    candidates = [CANDIDATE.format(offset=offset, target=TARGET, bits=hold_bits("$candidate", TRIM_VDD))
+                  for offset in (-1, 0, 1)]
+    return SEARCH.format(trim_temp=TRIM_TEMP, trim_vdd=TRIM_VDD, nominal_bits=hold_bits(NOMINAL, TRIM_VDD),
+                         first_ratio=FIRST_RATIO, step_ratio=STEP_RATIO, nominal=NOMINAL, target=TARGET,
+                         low=CODES[1], high=CODES[-2], candidates="".join(candidates))
+
+
+def corner_text(settings):
+    return CORNER.format(temp=settings["temp"], vdd=settings["vdd"], target=TARGET,
+                         nominal_bits=hold_bits(NOMINAL, settings["vdd"]),
+                         trimmed_bits=hold_bits("$best", settings["vdd"]))
+
+
+# ==============================================================================
+# Runs
+# ==============================================================================
+
+def check_code(value):
+    code = round(value)
+    if abs(value - code) > 1e-6 or code not in CODES:
+        raise ngspice.SimulationError(f"the trim search returned {value}, which is no trim code")
+    return code
+
+
+def find_code(settings):
+    """The trim code that brings code 255 nearest to 318.75 uA at 3.3 V and 27 C."""
+    values = ngspice.run(deck(settings, search_text()), settings["folder"], "fs_search")
+    return check_code(values["fstrim"])
+
+
+def trim_and_measure(settings):
+    """Search at 3.3 V and 27 C, then measure at the corner, in one process so that the sample is kept."""
+    values = ngspice.run(deck(settings, search_text() + corner_text(settings)), settings["folder"], "fs_trim")
+    values["fstrim"] = check_code(values["fstrim"])
+    return values
+
+
+def settings_from(environment):
+    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+    missing = [name for name in needed if not environment.get(name)]
+    if missing:
+        raise SystemExit(f"fs_trim: {', '.join(missing)} not set")
+    return {
+        "folder": Path(environment["SIGNOFF_DIR"]), "header": environment["SIGNOFF_HEADER"],
+        "netlist": environment["SIGNOFF_NETLIST"], "root": str(Path(__file__).resolve().parent.parent),
+        "vdd": float(environment["SIGNOFF_VDD"]), "temp": float(environment["SIGNOFF_TEMP"]),
+    }
+
+
+def main():
+    settings = settings_from(os.environ)
+    try:
+        values = trim_and_measure(settings)
+    except (ngspice.SimulationError, KeyError) as error:
+        sys.exit(f"fs_trim: {error}")
+    print(f"fstrim = {values['fstrim']}")
+    print(f"ifs_trim_ua = {values['ifs_trim_ua']:.6g}")
+    print(f"ifs_untrimmed_ua = {values['ifs_untrimmed_ua']:.6g}")
+    print(f"ifs_ua = {values['ifs_ua']:.6g}")
+    print(f"error_pct = {values['error_pct']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+# ------------------------------------------------------------------------------
+# test_inl.py  endpoint INL and DNL of the DAC sweep
+# ------------------------------------------------------------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from swale import inl
+
+CASES = Path(__file__).parent / "cases"
+LSB = 1.25e-6
+
+
+def ideal(gain=1.0, offset=0.0):
+    return {code: offset + gain * code * LSB for code in range(8, 256)}
+
+
+def test_straight_line_has_no_error():
+    lsb, errors, steps = inl.endpoint_fit(ideal(gain=1.03, offset=2e-7))
+    assert lsb == pytest.approx(1.03 * LSB)
+    assert max(map(abs, errors.values())) < 1e-9
+    assert max(map(abs, steps.values())) < 1e-9
+
+
+def test_one_raised_code():
+    currents = ideal()
+    currents[100] += 0.5 * LSB
+    lsb, errors, steps = inl.endpoint_fit(currents)
+    assert lsb == pytest.approx(LSB)
+    assert errors[100] == pytest.approx(0.5)
+    assert errors[99] == pytest.approx(0.0, abs=1e-9)
+    assert steps[100] == pytest.approx(0.5)
+    assert steps[101] == pytest.approx(-0.5)
+
+
+def test_bow_is_measured_from_the_endpoints():
+    # a parabola that bulges by 2 LSB at mid-scale
+    currents = {code: code * LSB + 2 * LSB * (1 - ((code - 131.5) / 123.5) ** 2) for code in range(8, 256)}
+    _, errors, _ = inl.endpoint_fit(currents)
+    worst = max(errors, key=lambda code: abs(errors[code]))
+    assert errors[worst] == pytest.approx(2.0, rel=1e-3)
+    assert worst in (131, 132)
+
+
+def test_worst_sign_in_both_orders():
+    low = ideal()
+    low[60] -= 0.7 * LSB
+    low[200] += 0.3 * LSB
+    high = ideal()
+    high[60] -= 0.3 * LSB
+    high[200] += 0.7 * LSB
+    for currents, code in ((low, 60), (high, 200)):
+        _, errors, _ = inl.endpoint_fit(currents)
+        assert max(errors, key=lambda key: abs(errors[key])) == code
+
+
+def test_falling_sweep_is_refused():
+    falling = {code: -current for code, current in ideal().items()}
+    with pytest.raises(inl.DataError):
+        inl.endpoint_fit(falling)
+
+
+def test_reads_the_wrdata_file():
+    currents = inl.read(CASES / "dac_inl_bent.txt")
+    assert len(currents) == 248
+    assert currents[255] == pytest.approx(255 * LSB)
+
+
+@pytest.mark.parametrize("name", ["dac_inl_short.txt", "dac_inl_garbled.txt", "dac_inl_absent.txt"])
+def test_bad_files_are_refused(name):
+    with pytest.raises(inl.DataError):
+        inl.read(CASES / name)
+
+
+def run_main(folder):
+    environment = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
+    return subprocess.run([sys.executable, "-m", "swale.inl"], cwd=Path(__file__).parent.parent,
+                          env=environment, capture_output=True, text=True)
+
+
+def test_main_prints_the_figures(tmp_path):
+    (tmp_path / "dac_inl.txt").write_text((CASES / "dac_inl_bent.txt").read_text())
+    done = run_main(tmp_path)
+    assert done.returncode == 0
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["inl_lsb"]) == pytest.approx(0.5, rel=1e-4)
+    assert float(figures["dnl_lsb"]) == pytest.approx(0.5, rel=1e-4)
+    assert float(figures["lsb_ua"]) == pytest.approx(1.25, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["dac_inl_short.txt", "dac_inl_garbled.txt"])
+def test_main_fails_on_bad_files(tmp_path, name):
+    (tmp_path / "dac_inl.txt").write_text((CASES / name).read_text())
+    assert run_main(tmp_path).returncode != 0
+
+
+def test_main_fails_without_a_file(tmp_path):
+    assert run_main(tmp_path).returncode != 0
