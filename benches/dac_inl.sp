@@ -5,6 +5,7 @@ dac_inl  untrimmed DAC transfer through the pump sources
 
 .include ../circuits/swale_dac.spice
 .param vdd=3.3 iref=10u
+* KLU factors the 1100-device array about 50 times faster than the default solver.
 .options klu
 
 * ------------------------------------------------------------------------------
@@ -77,6 +78,8 @@ rcode6 codes6 code6 1k
 vcode7 codes7 0 pulse(0 {vdd} 30000n 0.2n 0.2n 31999.8n 64000n)
 rcode7 codes7 code7 1k
 
+* The codes are stepped in a transient, because a .dc sweep through the steer
+* falls back to gmin stepping at every code and takes over half an hour.
 .control
 tran 20n 62u
 let id_t = (i(vmp) - i(vmn))/2

@@ -9,4 +9,4 @@ xdac   ib_dac code0 code1 code2 code3 code4 code5 code6 code7
 +      fstrim0 fstrim1 fstrim2 fstrim3 idac vdd 0 swale_dac
 xsteer idac up dn baltrim0 baltrim1 baltrim2 baltrim3 nctl vgp vgn rep ib_steer vdd 0 swale_steer
 xrep   rep vcm ib_rep vdd 0 swale_repbuf
-xcmi   vgp vgn rep nctl ib_cmi vdd 0 swale_cmfb
+xcmi   vgp vgn vcm nctl ib_cmi vdd 0 swale_cmfb

@@ -5,6 +5,7 @@ servo_loop: input common-mode servo loop gain, both switches on
 
 .include ../circuits/swale_dac.spice
 
+.options klu
 .param vdd=3.3 iref=10u code=255 fstrim=8 baltrim=8
 .include pins.inc
 
@@ -20,7 +21,7 @@ xdac   ib_dac code0 code1 code2 code3 code4 code5 code6 code7
 +      fstrim0 fstrim1 fstrim2 fstrim3 idac vdd 0 swale_dac
 xsteer idac up dn baltrim0 baltrim1 baltrim2 baltrim3 nctlin vgp vgn rep ib_steer vdd 0 swale_steer
 xrep   rep vcm ib_rep vdd 0 swale_repbuf
-xcmi   vgp vgn rep nctlout ib_cmi vdd 0 swale_cmfb
+xcmi   vgp vgn vcm nctlout ib_cmi vdd 0 swale_cmfb
 
 * loop broken between the servo amplifier and the steering cell
 vinj   nctlin nctlout dc 0 ac 1

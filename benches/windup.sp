@@ -6,6 +6,7 @@ windup: recovery after 20 us of UP at codes 8 and 255
 .include ../circuits/swale_pump.spice
 .include ../circuits/swale_dac.spice
 
+.options klu
 .param vdd=3.3 iref=10u code=255 fstrim=8 baltrim=8
 .include pins.inc
 .include whole.inc
@@ -23,7 +24,7 @@ rdn   dnin dn 1k
 * recovery: from the start of DN until the output differential crosses zero
 alterparam code = 255
 reset
-tran 10n 24u
+tran 50n 24u
 let vod = v(outp) - v(outn)
 meas tran vod_max max vod from=20u to=21.5u
 meas tran tzero when vod=0 fall=1 from=21.5u
@@ -33,7 +34,7 @@ set v255 = $&vod_max
 
 alterparam code = 8
 reset
-tran 10n 60u
+tran 50n 60u
 let vod = v(outp) - v(outn)
 meas tran vod_max max vod from=20u to=21.5u
 meas tran tzero when vod=0 fall=1 from=21.5u

@@ -53,7 +53,7 @@ xninv  en    enb   vss vss sg13_hv_nmos w=0.5u l=0.5u    $ static inverter
 * VCM divider
 * ==============================================================================
 * Both switches are wide enough that their on-resistance (under 0.3 kohm)
-* shifts vcm by well under 1 mV against the 280 kohm string.
+* shifts vcm by less than 1 mV against the 280 kohm string.
 
 xpsw   dtop  enb   vdd vdd sg13_hv_pmos w=20u l=0.5u     $ supply switch
 xru1   dtop  du    vss rppd w=0.5u l=135u                $ upper half, 2 x 70 kohm

@@ -32,7 +32,20 @@ xp2   ctl   dm    vdd   vdd sg13_hv_pmos w=10u l=1u
 
 * gain setting, Rf 178 kohm and Rg 20 kohm
 xrf   ctl   fb    vss rppd w=0.5u l=350u
-xrg   fb    vref  vss rppd w=0.5u l=39.4u
+xrg   fb    vrefb vss rppd w=0.5u l=39.4u
+
+* ==============================================================================
+* Reference follower
+* ==============================================================================
+* Rg returns to a private copy of vref, so vref itself is a gate. Returned to
+* the shared 70 kohm VCM divider, it let ctl pull VCM and the replica node
+* along, which reversed the input servo loop.
+
+xnt2  tail2 ib    vss   vss sg13_hv_nmos w=5u  l=1u
+xm3   d3    vref  tail2 vss sg13_hv_nmos w=10u l=1u
+xm4   vrefb vrefb tail2 vss sg13_hv_nmos w=10u l=1u
+xp3   d3    d3    vdd   vdd sg13_hv_pmos w=5u  l=1u
+xp4   vrefb d3    vdd   vdd sg13_hv_pmos w=5u  l=1u
 
 * ==============================================================================
 * Wire-load estimates
@@ -40,5 +53,6 @@ xrg   fb    vref  vss rppd w=0.5u l=39.4u
 
 cwctl ctl   vss 15f
 cwcms cms   vss 5f
+cwref vrefb vss 5f
 
 .ends swale_cmfb

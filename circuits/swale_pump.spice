@@ -12,16 +12,13 @@ xdac   ib_dac code0 code1 code2 code3 code4 code5 code6 code7
 +      fstrim0 fstrim1 fstrim2 fstrim3 idac vdd vss swale_dac
 
 * pump
-* Both CMFB amplifiers take rep, the buffered VCM, as their reference. Their
-* gain resistors load vref, and on the 70 kohm divider that coupling reversed
-* the servo loop.
 xsteer idac up dn baltrim0 baltrim1 baltrim2 baltrim3 nctl vgp vgn rep ib_steer vdd vss swale_steer
 xrep   rep vcm ib_rep vdd vss swale_repbuf
-xcmi   vgp vgn rep nctl ib_cmi vdd vss swale_cmfb
+xcmi   vgp vgn vcm nctl ib_cmi vdd vss swale_cmfb
 
 * integrator
 xota   vgp vgn outp outn cmc ib_ota vdd vss swale_ota
-xcmo   outp outn rep cmc ib_cmo vdd vss swale_cmfb
+xcmo   outp outn vcm cmc ib_cmo vdd vss swale_cmfb
 xlf    vgp vgn outp outn vss swale_lf
 
 .ends swale_pump

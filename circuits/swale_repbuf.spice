@@ -19,10 +19,10 @@ xnb    ib    ib    vss  vss sg13_hv_nmos w=8u  l=2u      $ own diode for the 10 
 xnt    tail  ib    vss  vss sg13_hv_nmos w=8u  l=2u      $ 10 uA tail
 
 * input stage
-xm1    d1    sense tail vss sg13_hv_nmos w=20u l=2u      $ near weak inversion for gm, 140 um2 for offset
-xm2    x     vcm   tail vss sg13_hv_nmos w=20u l=2u
-xl1    d1    d1    vdd  vdd sg13_hv_pmos w=4u  l=2u
-xl2    x     d1    vdd  vdd sg13_hv_pmos w=4u  l=2u
+xm1    d1    sense tail vss sg13_hv_nmos w=20u l=2u      $ near weak inversion, 40 um2 for about 1 mV offset
+xm2    x     vcm   tail vss sg13_hv_nmos w=20u l=2u      $ matches xm1
+xl1    d1    d1    vdd  vdd sg13_hv_pmos w=4u  l=2u      $ long for first-stage gain
+xl2    x     d1    vdd  vdd sg13_hv_pmos w=4u  l=2u      $ matches xl1
 
 * class-A output
 xpo    out   x     vdd  vdd sg13_hv_pmos w=56u l=2u      $ 14 x xl2, 70 uA at zero load

@@ -21,6 +21,7 @@ DECK = """balance run {name}
 .include "{header}"
 .include "{netlist}"
 .include "{root}/circuits/swale_dac.spice"
+.options klu
 .temp {temp}
 .param vdd={vdd} iref={iref} code={code} fstrim={fstrim} baltrim={baltrim}
 .include "{root}/benches/pins.inc"
@@ -43,12 +44,17 @@ ccm   vcmnode 0 208p
 tran 0.5n {stop}n
 let id = (i(vmp) - i(vmn))/2
 meas tran net integ id from=215n to=315n
-meas tran qup integ id from=395n to=495n
-meas tran qdn integ id from=495n to=595n
 meas tran nctl_v find v(nctl) at=315n
-print net qup qdn nctl_v
-.endc
+meas tran rep_v find v(rep) at=315n
+print net nctl_v rep_v
+{single}.endc
 .end
+"""
+
+
+SINGLE = """meas tran qup integ id from=395n to=495n
+meas tran qdn integ id from=495n to=595n
+print qup qdn
 """
 
 
@@ -68,7 +74,8 @@ def simulate(settings, name, code, baltrim, fstrim, vdd, temp, single=False):
     text = DECK.format(
         name=name, header=settings["header"], netlist=settings["netlist"], root=settings["root"],
         temp=temp, vdd=vdd, iref=settings["iref"], code=code, fstrim=fstrim, baltrim=baltrim,
-        pulses_up=edges(up, vdd), pulses_dn=edges(dn, vdd), stop=600 if single else 320)
+        pulses_up=edges(up, vdd), pulses_dn=edges(dn, vdd), stop=600 if single else 320,
+        single=SINGLE if single else "")
     values = ngspice.run(text, settings["folder"], name)
     return values
 
@@ -139,8 +146,8 @@ def main():
     print(f"net8_pct = {abs(share_pct(low['net'], 8)):.6g}")
     print(f"up8_abs_pct = {(low['qup'] / charge8 - 1) * 100:.6g}")
     print(f"dn8_abs_pct = {(-low['qdn'] / charge8 - 1) * 100:.6g}")
-    print(f"nctl255_v = {full['nctl_v']:.6g}")
-    print(f"nctl8_v = {low['nctl_v']:.6g}")
+    print(f"servo255_mv = {abs(full['nctl_v'] - full['rep_v']) * 1e3:.6g}")
+    print(f"servo8_mv = {abs(low['nctl_v'] - low['rep_v']) * 1e3:.6g}")
     return 0
 
 

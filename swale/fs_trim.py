@@ -66,9 +66,9 @@ rbal3  vdd   baltrim3 1k
 """
 
 # The trim is linear in the code, so the code is estimated from the nominal
-# run and only that code and its two neighbours are simulated.  Each trim
-# conditions run is a fresh operating point, because the vbn node carries the
-# gate area of the whole array and settles over microseconds.
+# run and only that code and its two neighbours are simulated.  Each is an
+# operating point rather than a step of a transient, because vbn carries the
+# gate area of the whole array and takes microseconds to settle.
 SEARCH = """\
 option temp={trim_temp}
 alter vsup dc={trim_vdd}
