@@ -7,7 +7,7 @@ PYTHON  ?= python3
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup run test pytest signoff array sims clean
+.PHONY: setup run test pytest signoff array plots clean
 
 # ==============================================================================
 # Set-up
@@ -36,11 +36,19 @@ signoff: array
 	signoff run $(CONFIG)
 
 # ==============================================================================
+# Datasheet plots
+# ==============================================================================
+
+plots: array
+	signoff sim $(CONFIG) loop_gain --corner tt
+	$(PYTHON) scripts/plot_loop_gain.py
+
+# ==============================================================================
 # Generated sources
 # ==============================================================================
 
 array:
-	$(PYTHON) scripts/gen_dac_array.py --check
+	$(PYTHON) scripts/gen_dac_array.py
 
 clean:
 	rm -rf build

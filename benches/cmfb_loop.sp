@@ -34,9 +34,9 @@ xlf   vgp   vgn   outp  outn  0 swale_lf
 rdcp  outn  vgp   10meg
 rdcn  outp  vgn   10meg
 
-* VCO tuning input, one varicap per side with its well on the output
-xvcp  vcm   outp  vcm   0 sg13_hv_svaricap w=9.74u l=0.8u Nx=10
-xvcn  vcm   outn  vcm   0 sg13_hv_svaricap w=9.74u l=0.8u Nx=10
+* VCO tuning input, one varicap per side, wells grounded as in the whole circuit
+xvcp  outp  0     outp  0 sg13_hv_svaricap w=9.74u l=0.8u Nx=10
+xvcn  outn  0     outn  0 sg13_hv_svaricap w=9.74u l=0.8u Nx=10
 
 .control
 set noaskquit

@@ -54,6 +54,9 @@ alterparam code = 255
 reset
 tran 1n 800n
 let vod = v(outp) - v(outn)
+let vgp = v(xpump.vgp)
+let vgn = v(xpump.vgn)
+wrdata loop_gain_255.txt vod vgp vgn
 meas tran vod0 avg vod from=50n to=90n
 meas tran vod1 avg vod from=750n to=800n
 let charge = (vod1 - vod0)*104e-12/2/8

@@ -121,17 +121,18 @@ xn2c  nn2  ib   dn2 vss sg13_hv_nmos w=72u l=1u ng=4
 * ==============================================================================
 * Steering switches
 * ==============================================================================
-* About 0.25 V across each at 319 uA, so the channel charge stays near 25 fC.
-* Half-size dummies on the output side take back most of it.
+* About 0.3 V across each at 319 uA and ss, -40 C. The PMOS width trades that
+* drop against the edge charge of a code-8 pulse, which grows with it.
+* Half-size dummies on the output side take back most of the channel charge.
 
 * P1: vgp on UP, else rep
-xsp1o vgp  upc  np1 vdd sg13_hv_pmos w=30u l=0.5u ng=2
-xsp1r rep  upt  np1 vdd sg13_hv_pmos w=30u l=0.5u ng=2
-xdp1  vgp  upt  vgp vdd sg13_hv_pmos w=15u l=0.5u
+xsp1o vgp  upc  np1 vdd sg13_hv_pmos w=24u l=0.5u ng=2
+xsp1r rep  upt  np1 vdd sg13_hv_pmos w=24u l=0.5u ng=2
+xdp1  vgp  upt  vgp vdd sg13_hv_pmos w=12u l=0.5u
 * P2: vgn on DN, else rep
-xsp2o vgn  dnc  np2 vdd sg13_hv_pmos w=30u l=0.5u ng=2
-xsp2r rep  dnt  np2 vdd sg13_hv_pmos w=30u l=0.5u ng=2
-xdp2  vgn  dnt  vgn vdd sg13_hv_pmos w=15u l=0.5u
+xsp2o vgn  dnc  np2 vdd sg13_hv_pmos w=24u l=0.5u ng=2
+xsp2r rep  dnt  np2 vdd sg13_hv_pmos w=24u l=0.5u ng=2
+xdp2  vgn  dnt  vgn vdd sg13_hv_pmos w=12u l=0.5u
 * N1: vgp on DN, else rep
 xsn1o vgp  dnt  nn1 vss sg13_hv_nmos w=6u l=0.5u
 xsn1r rep  dnc  nn1 vss sg13_hv_nmos w=6u l=0.5u

@@ -107,9 +107,9 @@ review.
 2. Second review
 ================
 
-A second reading of the plan raised three cases. Each was checked by the
-shortest run that could show it, and each that held is kept as a row of the
-project's own configuration.
+A second reading of the plan raised three cases. Each was checked with the
+shortest run that could show it, and each case that held is kept as a row of
+the project's own configuration.
 
 .. list-table::
    :header-rows: 1
@@ -120,23 +120,29 @@ project's own configuration.
      - Fix or reason for none
      - Covering run
    * - 1
-     - At code 8 the servo acts only during the pulses, with 2.5 fC of
-       authority a side per cycle, while switch injection and width errors
-       of about 1 fC fall on one polarity only. The input common mode then
-       drifts by about 0.1 mV/us.
-     - A continuous servo path of +-0.5 uA a side, fixed and independent of
-       the code, drives both virtual grounds from nctl between pulses as
-       well.
-     - balance prints nctl at codes 8 and 255, servo_loop
+     - At code 8 the servo acts only during the pulses, with about 2.5 fC of
+       authority a side per cycle. The case held, and by more than the
+       review expected. A single 5 ns pulse at code 8 leaves about 18 fC of
+       edge charge on the P side and 12 fC on the N side, so the virtual
+       grounds gain some 30 fC of common-mode charge per pulse (schematic,
+       steering cell alone, tt).
+     - A continuous servo path, fixed at up to 0.5 uA a side and independent
+       of the code, drives both virtual grounds from nctl between pulses as
+       well. It also closes the servo in the operating point.
+     - servo_margin_8 (balance bench, nctl against rep at code 8),
+       servo_loop
    * - 2
      - Source headroom was budgeted at -40 C, but slow transistors at 85 C
-       and 3.0 V need more, and no sign-off corner has that crossing.
+       and 3.0 V need more, and no sign-off corner has that crossing. At
+       code 255 the P and N cascodes of the steering cell run with less
+       drain-source voltage than overdrive there (about 0.38 V against
+       0.48 V), while the sources themselves keep 0.55 V.
      - The full-scale trim and balance rows are also run at ss, 3.0 V,
        85 C as project rows.
      - fs_trimmed_ss_hot, balance_255_ss_hot, balance_8_ss_hot
    * - 3
      - No row checks the absolute pump charge at code 8, so a fixed 1 uA
-       error passes every row.
+       error would pass every row.
      - The balance bench sets the full-scale trim as production does and
        measures single UP and DN pulses at code 8 against 10 uA x 5 ns.
      - pulse8_abs_up, pulse8_abs_dn
