@@ -4,7 +4,6 @@ dac_inl  untrimmed DAC transfer through the pump sources
 * ------------------------------------------------------------------------------
 
 .include ../circuits/swale_dac.spice
-.param vdd=3.3 iref=10u
 * KLU factors the 1100-device array about 50 times faster than the default solver.
 .options klu
 

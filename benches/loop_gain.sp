@@ -7,7 +7,7 @@ loop_gain: signed output step after 8 UP pulses, codes 32 to 255
 .include ../circuits/swale_dac.spice
 
 .options klu
-.param vdd=3.3 iref=10u code=128 fstrim=8 baltrim=8
+.param code=128 fstrim=8 baltrim=8
 .include pins.inc
 .include whole.inc
 

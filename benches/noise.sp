@@ -5,7 +5,7 @@ noise: differential output noise current, code 255, both switches on
 
 .include ../circuits/swale_dac.spice
 
-.param vdd=3.3 iref=10u code=255 fstrim=8 baltrim=8
+.param code=255 fstrim=8 baltrim=8
 .include pins.inc
 .include pump_core.inc
 

@@ -7,7 +7,7 @@ power: supply power of the whole circuit at code 255
 .include ../circuits/swale_dac.spice
 
 .options klu
-.param vdd=3.3 iref=10u code=255 fstrim=8 baltrim=8
+.param code=255 fstrim=8 baltrim=8
 .include pins.inc
 .include whole.inc
 

@@ -6,7 +6,7 @@ pulse8: single 5 ns UP and DN pulses at code 8
 .include ../circuits/swale_dac.spice
 
 .options klu
-.param vdd=3.3 iref=10u code=8 fstrim=8 baltrim=8
+.param code=8 fstrim=8 baltrim=8
 .include pins.inc
 .include pump_core.inc
 

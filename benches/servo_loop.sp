@@ -6,7 +6,7 @@ servo_loop: input common-mode servo loop gain, both switches on
 .include ../circuits/swale_dac.spice
 
 .options klu
-.param vdd=3.3 iref=10u code=255 fstrim=8 baltrim=8
+.param code=255 fstrim=8 baltrim=8
 .include pins.inc
 
 vdd   vdd 0 {vdd}

@@ -136,6 +136,16 @@ The replica buffer had 58 degrees at ff_hot while sinking 50 uA, because the
 output device drops to 20 uA. The compensation zero resistor was raised from
 5 kohm to 7.8 kohm, giving 66.6 degrees.
 
+1.14 Supply defaults in the decks
+---------------------------------
+
+The pump decks held defaults for hand runs (.param vdd=3.3 iref=10u) ahead
+of the corner's own parameters, which follow at the end of the deck. In the
+decks whose analyses sit in a .control block, ngspice kept the deck's 3.3 V at
+ss_cold, as an operating point of the noise deck showed (VDD 3.3 V and VCM
+1.65 V). The decks now set only code, fstrim and baltrim, and vdd and iref
+come from the corner alone.
+
 2. Open points
 ==============
 
