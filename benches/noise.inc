@@ -1,9 +1,6 @@
-noise: differential output noise current, code 255, both switches on
 * ------------------------------------------------------------------------------
-* noise.sp  pump output noise current from .noise
+* noise.inc  pump stage with both switches on, for the noise bench
 * ------------------------------------------------------------------------------
-
-.include ../circuits/swale_dac.spice
 
 .param code=255 fstrim=8 baltrim=8
 .include pins.inc
@@ -24,13 +21,3 @@ ccm   vcmnode 0 208p
 
 * i_d = (i_vgp - i_vgn)/2 read as a voltage, 1 V per A
 hid   idout 0 poly(2) vmp vmn 0 0.5 -0.5
-
-.control
-noise v(idout) iiref dec 10 1e5 1e7
-setplot noise1
-let id_pa = onoise_spectrum[10]*1e12
-let f_check = frequency[10]
-print id_pa f_check
-.endc
-
-.end

@@ -1,0 +1,93 @@
+# ------------------------------------------------------------------------------
+# noise.py  pump output noise current from .noise
+# ------------------------------------------------------------------------------
+"""Differential output noise current at 1 MHz, code 255, both switches on.
+
+ngspice's .noise runs only with the sparse solver, which needs many minutes
+to find the operating point of the pump at ss, -40 C. The operating point is
+therefore found first with KLU and handed to the noise run as .nodeset."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+from swale import ngspice
+
+DECK = """noise bench, {name}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/circuits/swale_dac.spice"
+{options}
+.include "{root}/benches/noise.inc"
+{nodeset}
+.control
+{control}
+.endc
+.end
+"""
+
+OPERATING_POINT = """op
+wrnodev {nodes}
+let vdd_v = v(vdd)
+let nctl_v = v(nctl)
+print vdd_v nctl_v
+"""
+
+NOISE = """noise v(idout) iiref dec 10 1e5 1e7
+setplot noise1
+let id_pa = onoise_spectrum[10]*1e12
+let f_check = frequency[10]
+print id_pa f_check
+"""
+
+IC = re.compile(r"^\.ic\s+(v\([^)\s]+\))\s*=\s*(\S+)\s*$")
+
+
+def nodeset(text):
+    """The .ic lines that ngspice's wrnodev writes, as .nodeset lines."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = IC.match(line)
+        if not match:
+            raise ValueError(f"unexpected line from wrnodev: {line!r}")
+        float(match[2])
+        lines.append(f".nodeset {match[1]}={match[2]}")
+    if not lines:
+        raise ValueError("wrnodev wrote no node voltage")
+    return "\n".join(lines)
+
+
+def settings_from(environment):
+    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    missing = [name for name in needed if not environment.get(name)]
+    if missing:
+        raise SystemExit(f"noise: {', '.join(missing)} not set")
+    return {"folder": Path(environment["SIGNOFF_DIR"]), "header": environment["SIGNOFF_HEADER"],
+            "netlist": environment["SIGNOFF_NETLIST"], "root": str(Path(__file__).resolve().parent.parent)}
+
+
+def main():
+    settings = settings_from(os.environ)
+    nodes = settings["folder"] / "nodes.txt"
+    try:
+        point = ngspice.run(DECK.format(name="operating point", options=".options klu", nodeset="",
+                                        control=OPERATING_POINT.format(nodes=nodes), **settings),
+                            settings["folder"], "noise_op")
+        guess = nodeset(nodes.read_text())
+        values = ngspice.run(DECK.format(name="noise", options="", nodeset=guess, control=NOISE, **settings),
+                             settings["folder"], "noise")
+    except (ngspice.SimulationError, ValueError, OSError) as error:
+        sys.exit(f"noise: {error}")
+    if abs(values["f_check"] - 1e6) > 1:
+        sys.exit(f"noise: the spectrum point is at {values['f_check']} Hz, not 1 MHz")
+    print(f"id_pa = {values['id_pa']:.6g}")
+    print(f"vdd_v = {point['vdd_v']:.6g}")
+    print(f"nctl_v = {point['nctl_v']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
