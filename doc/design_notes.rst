@@ -169,7 +169,9 @@ are recorded here:
    and complement from 11 ps to 155 ps and the pulse charge by less than
    0.1 fC, so timing skew is not the cause.
 3. 24 um PMOS switches in place of 30 um, now in the circuit, which lowered
-   pulse8 at ff_hot from 4.86 % to 2.9 %.
+   pulse8 at ff_hot from 4.86 % to 2.9 %. pulse8_abs_up now holds in every
+   sample, and pulse8_abs_dn misses in one of the five ff_hot samples, at
+   +5.4 %.
 
 A smaller gate swing on the switches is the next step.
 
