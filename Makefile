@@ -39,9 +39,11 @@ signoff: array
 # Datasheet plots
 # ==============================================================================
 
+# dac_inl_tt.png reads the dac_inl runs of the last `make signoff`
 plots: array
 	signoff sim $(CONFIG) loop_gain --corner tt
 	$(PYTHON) scripts/plot_loop_gain.py
+	$(PYTHON) scripts/plot_inl.py
 
 # ==============================================================================
 # Generated sources
