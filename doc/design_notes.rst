@@ -176,6 +176,11 @@ are recorded here:
 A smaller gate swing on the switches is the next step.
 
 The replica node rises by about 28 mV when the sources return to it after a
-pulse and takes about 120 ns to settle, so at a 10 MHz reference it sits about
-40 mV above VCM while the pump runs. It moves each steering node by that much
+pulse and takes about 120 ns to settle, so at a 10 MHz reference it sat about
+40 mV above VCM while the pump ran (tt, 30 um switches). It moves each steering node by that much
 on every transition.
+
+The operating point of the replica_loop bench converges only through ngspice's
+transient fallback (a note of the sign-off run), so a node of that bench may
+be unsettled. That bench has not yet been checked with an operating point
+found directly.

@@ -138,11 +138,15 @@ the project's own configuration.
        drain-source voltage than overdrive there (about 0.38 V against
        0.48 V), while the sources themselves keep 0.55 V.
      - The full-scale trim and balance rows are also run at ss, 3.0 V,
-       85 C as project rows.
+       85 C as project rows. All three are met there, at -0.59 %, 0.12 %
+       and 0.87 % in the worst of five samples.
      - fs_trimmed_ss_hot, balance_255_ss_hot, balance_8_ss_hot
    * - 3
      - No row checks the absolute pump charge at code 8, so a fixed 1 uA
        error would pass every row.
      - The balance bench sets the full-scale trim as production does and
-       measures single UP and DN pulses at code 8 against 10 uA x 5 ns.
+       measures single UP and DN pulses at code 8 against 10 uA x 5 ns. The
+       case held: the switch edge charge adds a few percent at ff_hot. With
+       24 um switches the UP row is met (+4.6 %) and the DN row misses in
+       one of five ff_hot samples (+5.4 %). It stays in signoff/pending.
      - pulse8_abs_up, pulse8_abs_dn

@@ -7,7 +7,6 @@ corner, with equal 5 ns UP and DN pulses."""
 
 import os
 import sys
-from pathlib import Path
 
 from swale import fs_trim, ngspice
 
@@ -103,16 +102,11 @@ def refine(trim, share, slope):
 
 
 def settings_from(environment):
-    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_IREF")
-    missing = [name for name in needed if not environment.get(name)]
-    if missing:
-        raise SystemExit(f"balance: missing {', '.join(missing)}")
-    return {
-        "folder": Path(environment["SIGNOFF_DIR"]), "header": environment["SIGNOFF_HEADER"],
-        "netlist": environment["SIGNOFF_NETLIST"], "root": str(Path(__file__).resolve().parent.parent),
-        "vdd": float(environment["SIGNOFF_VDD"]), "temp": float(environment["SIGNOFF_TEMP"]),
-        "iref": float(environment["SIGNOFF_IREF"]),
-    }
+    corner = ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_IREF")
+    settings = ngspice.signoff_settings(environment, "balance", corner)
+    settings.update(vdd=float(environment["SIGNOFF_VDD"]), temp=float(environment["SIGNOFF_TEMP"]),
+                    iref=float(environment["SIGNOFF_IREF"]))
+    return settings
 
 
 def main():

@@ -4,7 +4,6 @@
 
 import os
 import sys
-from pathlib import Path
 
 from swale import ngspice
 
@@ -197,15 +196,9 @@ def trim_and_measure(settings):
 
 
 def settings_from(environment):
-    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
-    missing = [name for name in needed if not environment.get(name)]
-    if missing:
-        raise SystemExit(f"fs_trim: {', '.join(missing)} not set")
-    return {
-        "folder": Path(environment["SIGNOFF_DIR"]), "header": environment["SIGNOFF_HEADER"],
-        "netlist": environment["SIGNOFF_NETLIST"], "root": str(Path(__file__).resolve().parent.parent),
-        "vdd": float(environment["SIGNOFF_VDD"]), "temp": float(environment["SIGNOFF_TEMP"]),
-    }
+    settings = ngspice.signoff_settings(environment, "fs_trim", ("SIGNOFF_VDD", "SIGNOFF_TEMP"))
+    settings.update(vdd=float(environment["SIGNOFF_VDD"]), temp=float(environment["SIGNOFF_TEMP"]))
+    return settings
 
 
 def main():

@@ -60,3 +60,13 @@ def run(deck_text, folder, name):
     if not values:
         raise SimulationError(f"{deck}: printed no 'name = number' line; see {log}")
     return values
+
+
+def signoff_settings(environment, what, extra=()):
+    """The work folder, model header, netlist and project root that signoff hands a command bench."""
+    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", *extra)
+    missing = [name for name in needed if not environment.get(name)]
+    if missing:
+        raise SystemExit(f"{what}: {', '.join(missing)} not set")
+    return {"folder": Path(environment["SIGNOFF_DIR"]), "header": environment["SIGNOFF_HEADER"],
+            "netlist": environment["SIGNOFF_NETLIST"], "root": str(Path(__file__).resolve().parent.parent)}

@@ -10,7 +10,6 @@ therefore found first with KLU and handed to the noise run as .nodeset."""
 import os
 import re
 import sys
-from pathlib import Path
 
 from swale import ngspice
 
@@ -61,12 +60,7 @@ def nodeset(text):
 
 
 def settings_from(environment):
-    needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    missing = [name for name in needed if not environment.get(name)]
-    if missing:
-        raise SystemExit(f"noise: {', '.join(missing)} not set")
-    return {"folder": Path(environment["SIGNOFF_DIR"]), "header": environment["SIGNOFF_HEADER"],
-            "netlist": environment["SIGNOFF_NETLIST"], "root": str(Path(__file__).resolve().parent.parent)}
+    return ngspice.signoff_settings(environment, "noise")
 
 
 def main():
