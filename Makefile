@@ -3,11 +3,15 @@
 # ------------------------------------------------------------------------------
 
 CONFIG  := signoff/swale_pump.toml
+ARRAY   := signoff/swale_dac_array.toml
 PYTHON  ?= python3
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+export KLAYOUT_PATH
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup run test pytest signoff array plots clean
+.PHONY: setup run test pytest signoff array layout plots crossings clean
 
 # ==============================================================================
 # Set-up
@@ -20,7 +24,7 @@ setup:
 # Main run: whole circuit at typical
 # ==============================================================================
 
-run: array
+run: array layout
 	signoff sim $(CONFIG) loop_gain --corner tt
 
 # ==============================================================================
@@ -32,18 +36,36 @@ test: pytest signoff
 pytest: array
 	$(PYTHON) -m pytest -q tests
 
-signoff: array
+signoff: array layout
+	signoff run $(ARRAY)
 	signoff run $(CONFIG)
+
+# ==============================================================================
+# Crossing corners, outside CI
+# ==============================================================================
+# Each block's shortest bench once at the crossings of process, supply,
+# temperature and passives that no sign-off corner reaches, one sample where a
+# row has mismatch. The rows are judged in build/crossings/spec/table.md.
+
+CROSSING_CONFIG  := crossings/swale_pump_crossings.toml
+CROSSING_BENCHES := fs_trim balance pulse8 rep_train replica_loop ota_loop cmfb_loop servo_loop noise startup
+CROSSING_CORNERS := ff_hot_lowv,ss_hot_lowv,sf_cold_lowv,fs_cold_lowv,sf_hot_highv,fs_hot_highv,ss_cold_passive_bcs,ff_hot_passive_wcs
+JOBS             ?= $(shell nproc)
+
+crossings: array layout
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		--samples 1 -j $(JOBS) --out build/crossings
 
 # ==============================================================================
 # Datasheet plots
 # ==============================================================================
 
 # dac_inl_tt.png reads the dac_inl runs of the last `make signoff`
-plots: array
+plots: array layout
 	signoff sim $(CONFIG) loop_gain --corner tt
 	$(PYTHON) scripts/plot_loop_gain.py
 	$(PYTHON) scripts/plot_inl.py
+	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/swale_dac_array.gds -rd out=doc/swale_dac_array.png
 
 # ==============================================================================
 # Generated sources
@@ -51,6 +73,12 @@ plots: array
 
 array:
 	$(PYTHON) scripts/gen_dac_array.py
+
+layout: build/layout/swale_dac_array.gds
+
+build/layout/swale_dac_array.gds: layout/swale_dac_array.py
+	mkdir -p build/layout
+	klayout -zz -r layout/swale_dac_array.py -rd out=$@
 
 clean:
 	rm -rf build

@@ -36,35 +36,8 @@ xncsum    pg    vbc   sum   vss sg13_hv_nmos w=10u l=1u           $ wide, keeps 
 xpd       pg    pg    vdd   vdd sg13_hv_pmos w=20u l=5u ng=2      $ long, for output resistance and 100 um2 matching
 xpref     vbn   pg    vdd   vdd sg13_hv_pmos w=20u l=5u ng=2      $ 1:1 into the reference leg
 
-* ------------------------------------------------------------------------------
-* Reference leg, eight unit stacks
-* ------------------------------------------------------------------------------
-* Each stack repeats a unit cell (source, cascode, switch held on), so the
-* source VDS in the leg equals that of the units in the array.
-xrs0      rs0   vbn   vss   vss sg13_hv_nmos w=5u l=10u
-xrc0      rc0   vbc   rs0   vss sg13_hv_nmos w=2u l=1u
-xrw0      vbn   vdd   rc0   vss sg13_hv_nmos w=1u l=0.5u
-xrs1      rs1   vbn   vss   vss sg13_hv_nmos w=5u l=10u
-xrc1      rc1   vbc   rs1   vss sg13_hv_nmos w=2u l=1u
-xrw1      vbn   vdd   rc1   vss sg13_hv_nmos w=1u l=0.5u
-xrs2      rs2   vbn   vss   vss sg13_hv_nmos w=5u l=10u
-xrc2      rc2   vbc   rs2   vss sg13_hv_nmos w=2u l=1u
-xrw2      vbn   vdd   rc2   vss sg13_hv_nmos w=1u l=0.5u
-xrs3      rs3   vbn   vss   vss sg13_hv_nmos w=5u l=10u
-xrc3      rc3   vbc   rs3   vss sg13_hv_nmos w=2u l=1u
-xrw3      vbn   vdd   rc3   vss sg13_hv_nmos w=1u l=0.5u
-xrs4      rs4   vbn   vss   vss sg13_hv_nmos w=5u l=10u
-xrc4      rc4   vbc   rs4   vss sg13_hv_nmos w=2u l=1u
-xrw4      vbn   vdd   rc4   vss sg13_hv_nmos w=1u l=0.5u
-xrs5      rs5   vbn   vss   vss sg13_hv_nmos w=5u l=10u
-xrc5      rc5   vbc   rs5   vss sg13_hv_nmos w=2u l=1u
-xrw5      vbn   vdd   rc5   vss sg13_hv_nmos w=1u l=0.5u
-xrs6      rs6   vbn   vss   vss sg13_hv_nmos w=5u l=10u
-xrc6      rc6   vbc   rs6   vss sg13_hv_nmos w=2u l=1u
-xrw6      vbn   vdd   rc6   vss sg13_hv_nmos w=1u l=0.5u
-xrs7      rs7   vbn   vss   vss sg13_hv_nmos w=5u l=10u
-xrc7      rc7   vbc   rs7   vss sg13_hv_nmos w=2u l=1u
-xrw7      vbn   vdd   rc7   vss sg13_hv_nmos w=1u l=0.5u
+* The reference leg that xpref feeds, eight unit stacks held on into vbn, is
+* drawn inside the unit array's centroid and lives in swale_dac_array.
 
 * ------------------------------------------------------------------------------
 * Cascode bias

@@ -7,6 +7,7 @@ import argparse
 from pathlib import Path
 
 BITS = 8
+REFERENCE_UNITS = 8
 
 # Unit devices (width, length in um)
 SOURCE  = (5.0, 10.0)
@@ -21,22 +22,30 @@ def device(name, drain, gate, source, size):
     return f"x{name:<12} {drain:<10} {gate:<4} {source:<10} vss sg13_hv_nmos w={width:g}u l={length:g}u"
 
 
-def unit(bit, index):
-    tag = f"b{bit}_u{index:03d}"
+def stack(tag, output, on, off):
     tail, top = f"ns_{tag}", f"nc_{tag}"
     return [
         device(f"s_{tag}", tail, "vbn", "vss", SOURCE),
         device(f"c_{tag}", top, "vbc", tail, CASCODE),
-        device(f"on_{tag}", "iout", f"b{bit}", top, SWITCH),
-        device(f"off_{tag}", "vdd", f"bb{bit}", top, SWITCH),
+        device(f"on_{tag}", output, on, top, SWITCH),
+        device(f"off_{tag}", "vdd", off, top, SWITCH),
     ]
+
+
+def unit(bit, index):
+    return stack(f"b{bit}_u{index:03d}", "iout", f"b{bit}", f"bb{bit}")
+
+
+def reference(index):
+    """A unit held on into vbn: the diode leg that sets vbn for the array."""
+    return stack(f"ref_u{index:03d}", "vbn", "vdd", "vss")
 
 
 def netlist():
     ports = " ".join(["iout vbn vbc", *(f"b{k}" for k in range(BITS)), *(f"bb{k}" for k in range(BITS)), "vdd vss"])
     lines = [
         RULE,
-        "* swale_dac_array.spice  255 cascoded NMOS units, from gen_dac_array.py",
+        "* swale_dac_array.spice  DAC unit array and reference leg, generated",
         RULE,
         "* Generated file: edit scripts/gen_dac_array.py and run it again.",
         "*",
@@ -44,6 +53,8 @@ def netlist():
         f"* Cascode {CASCODE[0]:g}/{CASCODE[1]:g} um: holds the source VDS with iout down to 1.1 V.",
         f"* Switches {SWITCH[0]:g}/{SWITCH[1]:g} um: fully on with the gate at vdd, a few mV of drop.",
         "* Every unit is its own instance so that each draws its own mismatch.",
+        "* The reference leg is eight units held on into vbn, drawn inside the array's",
+        "* centroid, because their match to the array sets the full-scale ratio.",
         "",
         f".subckt swale_dac_array {ports}",
     ]
@@ -51,6 +62,9 @@ def netlist():
         lines += ["", RULE, f"* Bit {bit}, {2 ** bit} unit{'s' * (bit > 0)}", RULE]
         for index in range(2 ** bit):
             lines += unit(bit, index)
+    lines += ["", RULE, f"* Reference leg, {REFERENCE_UNITS} units", RULE]
+    for index in range(REFERENCE_UNITS):
+        lines += reference(index)
     lines += ["", ".ends swale_dac_array", ""]
     return "\n".join(lines)
 
