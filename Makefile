@@ -44,7 +44,7 @@ signoff: array layout
 # Crossing corners, outside CI
 # ==============================================================================
 # Each block's shortest bench once at the crossings of process, supply,
-# temperature and passives that no sign-off corner reaches, one sample where a
+# temperature and passives that no sign-off corner reaches, two samples where a
 # row has mismatch. The rows are judged in build/crossings/spec/table.md.
 
 CROSSING_CONFIG  := crossings/swale_pump_crossings.toml
@@ -54,7 +54,7 @@ JOBS             ?= $(shell nproc)
 
 crossings: array layout
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-		--samples 1 -j $(JOBS) --out build/crossings
+		--samples 2 -j $(JOBS) --out build/crossings
 
 # ==============================================================================
 # Datasheet plots

@@ -15,6 +15,7 @@ vdnin dnin 0 {vdd}
 rup   upin up 1k
 rdn   dnin dn 1k
 
+* virtual grounds on the filter's common-mode capacitance, real input servo
 vmp   vgp vcmnode 0
 vmn   vgn vcmnode 0
 ccm   vcmnode 0 208p

@@ -1,4 +1,4 @@
-ota_loop: OTA differential loop gain in its integrator
+ota_loop: OTA differential loop gain in its integrator, pump stage on the inputs
 * ------------------------------------------------------------------------------
 * ota_loop.sp  differential loop gain of the integrator OTA
 * ------------------------------------------------------------------------------
@@ -6,18 +6,34 @@ ota_loop: OTA differential loop gain in its integrator
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include ../circuits/swale_ota.spice
-.include ../circuits/swale_cmfb.spice
-.include ../circuits/swale_lf.spice
+.include ../circuits/swale_dac.spice
+
+* The DAC array's operating point takes minutes at ss_cold with the default
+* solver and seconds with KLU.
+.options klu
+.param code=255 fstrim=8 baltrim=8
+.include pins.inc
 
 * ==============================================================================
-* Supplies and bias
+* Supplies and pins
 * ==============================================================================
 
 vsup  vdd   0     {vdd}
-vref  vcm   0     {vdd/2}
-iota  vdd   ibo   10u
-icmo  vdd   ibc   10u
+iiref vdd   iref  {iref}
+
+* both switches off, every source on rep
+vupin upin  0     0
+vdnin dnin  0     0
+rup   upin  up    1k
+rdn   dnin  dn    1k
+
+* ==============================================================================
+* Pump stage on the virtual grounds
+* ==============================================================================
+* The off output switches and the servo trickle devices of the steering cell
+* and the input servo's sense network all hang on vgp and vgn.
+
+.include pump_core.inc
 
 * ==============================================================================
 * Integrator with its output common-mode loop
@@ -28,8 +44,8 @@ icmo  vdd   ibc   10u
 
 vinp  ip    vgp   dc 0 ac 0.5
 vinn  in    vgn   dc 0 ac 0.5 180
-xota  ip    in    outp  outn  cmc ibo vdd 0 swale_ota
-xcmo  outp  outn  vcm   cmc   ibc vdd 0 swale_cmfb
+xota  ip    in    outp  outn  cmc ib_ota vdd 0 swale_ota
+xcmo  outp  outn  vcm   cmc   ib_cmo vdd 0 swale_cmfb
 xlf   vgp   vgn   outp  outn  0 swale_lf
 
 * bench-only DC paths so that the operating point exists
@@ -46,8 +62,10 @@ set noaskquit
 * operating point
 op
 let ocm_v = (v(outp) + v(outn))/2
+let icm_v = (v(vgp) + v(vgn))/2
 let cmc_v = v(cmc)
 echo "ocm_v = $&ocm_v"
+echo "icm_v = $&icm_v"
 echo "cmc_v = $&cmc_v"
 
 * loop gain and OTA gain

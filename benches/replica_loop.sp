@@ -38,13 +38,17 @@ vvgp   vgp   vgx   0
 vvgn   vgn   vgx   0
 
 * ==============================================================================
-* Pump chain with every source steered into rep
+* Pump stage with every source steered into rep
 * ==============================================================================
+* nctl sits on vcm, where the input servo holds it at this loop's frequencies.
+* The servo pair's other gate is on rep and loads it with a negative
+* conductance. Do not tie nctl to rep: both gates then move together and the
+* load disappears from the loop.
 
 xbias  iref ib_dac ib_ota ib_cmo ib_cmi ib_rep ib_steer vcm vdd 0 swale_bias
 xdac   ib_dac code0 code1 code2 code3 code4 code5 code6 code7
 +      fstrim0 fstrim1 fstrim2 fstrim3 idac vdd 0 swale_dac
-xsteer idac up dn baltrim0 baltrim1 baltrim2 baltrim3 rep vgp vgn rep ib_steer vdd 0 swale_steer
+xsteer idac up dn baltrim0 baltrim1 baltrim2 baltrim3 vcm vgp vgn rep ib_steer vdd 0 swale_steer
 
 * ==============================================================================
 * Buffer with the loop broken at its sense gate
@@ -57,12 +61,10 @@ xrep   rep sense vcm ib_rep vdd 0 swale_repbuf_core
 vinj   sense rep   dc 0 ac 1
 imis   0     rep   dc 0
 
-* With nctl on rep the servo turns off when rep rises, and at +50 uA that
-* leaves a second operating point with rep near the supply, so the solver
-* is started at vcm.
-.nodeset v(rep)={vdd/2} v(sense)={vdd/2}
-
-* The default solver takes minutes over the DAC array at ss_cold, KLU seconds
+* The default solver takes minutes over the DAC array at ss_cold, KLU seconds.
+* With KLU the sink and source cases at tt reach their operating point only
+* through ngspice's transient fallback, so every case is followed by a 20 us
+* transient from its operating point, and the post compares every node.
 .option klu
 
 .control
@@ -70,6 +72,7 @@ set noaskquit
 
 * nominal
 op
+wrnodev op_nominal.ic
 let rep_offset_mv = (v(rep) - v(vcm))*1e3
 echo "rep_offset_mv = $&rep_offset_mv"
 ac dec 20 100 1g
@@ -81,10 +84,13 @@ meas ac dc_loop_gain_db find tdb at=100
 let pm_nominal_deg = 180 + phase_nominal
 echo "pm_nominal_deg = $&pm_nominal_deg"
 set pm_nominal = "$&pm_nominal_deg"
+tran 200n 20u
+wrnodev end_nominal.ic
 
 * buffer sinking 50 uA
 alter imis dc = 50u
 op
+wrnodev op_sink.ic
 let rep_offset_sink_mv = (v(rep) - v(vcm))*1e3
 echo "rep_offset_sink_mv = $&rep_offset_sink_mv"
 ac dec 20 100 1g
@@ -95,10 +101,13 @@ meas ac phase_sink find tph at=ugf_sink
 let pm_sink_deg = 180 + phase_sink
 echo "pm_sink_deg = $&pm_sink_deg"
 set pm_sink = "$&pm_sink_deg"
+tran 200n 20u
+wrnodev end_sink.ic
 
 * buffer sourcing 50 uA
 alter imis dc = -50u
 op
+wrnodev op_source.ic
 let rep_offset_source_mv = (v(rep) - v(vcm))*1e3
 echo "rep_offset_source_mv = $&rep_offset_source_mv"
 ac dec 20 100 1g
@@ -109,6 +118,8 @@ meas ac phase_source find tph at=ugf_source
 let pm_source_deg = 180 + phase_source
 echo "pm_source_deg = $&pm_source_deg"
 set pm_source = "$&pm_source_deg"
+tran 200n 20u
+wrnodev end_source.ic
 
 * worst of the three, carried in variables because each ac run opens a plot
 let pm_deg = $pm_nominal

@@ -107,26 +107,7 @@ xdip7     bb7   code7 vdd   vdd sg13_hv_pmos w=4u l=0.5u
 xdon7     b7    bb7   vss   vss sg13_hv_nmos w=0.5u l=2u
 xdop7     b7    bb7   vdd   vdd sg13_hv_pmos w=4u l=0.5u
 
-* ------------------------------------------------------------------------------
-* Wire-load estimates
-* ------------------------------------------------------------------------------
-cwvbn     vbn   vss   60f      $ wire-load estimate, across the array
-cwvbc     vbc   vss   60f      $ wire-load estimate, across the array
-cwb0      b0    vss   10f      $ wire-load estimate
-cwbb0     bb0   vss   10f      $ wire-load estimate
-cwb1      b1    vss   11f      $ wire-load estimate
-cwbb1     bb1   vss   11f      $ wire-load estimate
-cwb2      b2    vss   12f      $ wire-load estimate
-cwbb2     bb2   vss   12f      $ wire-load estimate
-cwb3      b3    vss   15f      $ wire-load estimate
-cwbb3     bb3   vss   15f      $ wire-load estimate
-cwb4      b4    vss   20f      $ wire-load estimate
-cwbb4     bb4   vss   20f      $ wire-load estimate
-cwb5      b5    vss   30f      $ wire-load estimate
-cwbb5     bb5   vss   30f      $ wire-load estimate
-cwb6      b6    vss   50f      $ wire-load estimate
-cwbb6     bb6   vss   50f      $ wire-load estimate
-cwb7      b7    vss   90f      $ wire-load estimate
-cwbb7     bb7   vss   90f      $ wire-load estimate
+* The wiring of vbn, vbc and the bit lines across the array comes with the
+* array's extracted netlist.
 
 .ends swale_dac_ref

@@ -146,6 +146,92 @@ ss_cold, as an operating point of the noise deck showed (VDD 3.3 V and VCM
 1.65 V). The decks now set only code, fstrim and baltrim, and vdd and iref
 come from the corner alone.
 
+1.15 Thick-oxide edge beside the first ties
+-------------------------------------------
+
+The first drawn array had 19 TGO.a errors, one a row, because the thick-oxide
+box began at x = 0, only 0.12 um from the ties of the leftmost units. Its edge
+now sits at -0.3 um. Each unit's tie lies 0.03 um from the thick-oxide edge of
+its own source, against the 0.27 um of TGO.b, so one thick-oxide region covers
+the whole array with the ties inside it.
+
+1.16 Replica node offset not reproduced
+---------------------------------------
+
+An earlier note had REP about 40 mV above VCM on average during a 10 MHz
+pulse train (tt, 30 um switches). On the present circuit, with 24 um switches
+and the input servo as in note 1.5, the rep_train bench (code 255, equal
+overlapping 5 ns UP and DN pulses) gives a mean of 0.35 mV to 0.46 mV with the
+first buffer, at all three corners. The sources leave REP and return in
+pairs (P1 with N2, P2 with N1), so REP carries only the P to N difference and
+a kick at each edge: about +22 mV at the leading edge and +10 mV at the
+trailing one, on the 3 pF reservoir, which the loop removes within the cycle.
+The source of the 40 mV was not found. rep_offset_255 now holds the mean
+within 10 mV at every corner.
+
+1.17 The replica loop bench hid the servo load
+----------------------------------------------
+
+replica_loop tied nctl to rep. The servo pair in swale_steer has one gate on
+rep, and between pulses it loads rep with a negative conductance of about
+-125 uS at code 255 (tt). With nctl on rep both gates moved together and the
+load vanished from the measured loop. In the pump, nctl comes from the input
+servo, which is much slower than this loop, so the bench now holds nctl at
+vcm. The first buffer then had 17 to 19 degrees of phase margin while sinking
+50 uA, because only 20 uA was left in its output device, and a 5 uA step rang.
+The output stage now carries 160 uA (xpo 128 um in 32 fingers of xl2's size,
+xns 128 um in 16 fingers of xnb's size) and the zero resistor is 3.9 kohm,
+which gives 79 to 89 degrees with the buffer sinking 50 uA. This supersedes
+the 7.8 kohm of note 1.13. The supply current rises by about 90 uA.
+
+1.18 Operating point of the replica loop bench
+----------------------------------------------
+
+With KLU the operating points of replica_loop at +-50 uA, and at tt even the
+nominal one, are reached only through ngspice's transient fallback, after
+gmin and source stepping stop on the DAC array's internal nodes. The default
+solver converges directly at tt and ff_hot but needed more than five minutes
+at ss_cold. Nodesets under KLU stop ngspice on nodes joined only by rppd
+("needed element doesn't exist in the matrix"). The bench therefore follows
+every operating point with a 20 us transient from it and compares every node
+(swale/settle.py). The largest drift is a few pV at every corner, so the
+operating points are settled, and replica_op_settled bounds the drift at
+100 uV.
+
+1.19 DC code sweep of the DAC
+-----------------------------
+
+A plain .dc sweep of the code fell back to gmin stepping at every code and
+took 4 min 41 s for 33 codes. The kit's PSP model has no voltage limiting,
+and when a unit's switch gates jump from rail to rail with idac free, Newton
+runs away. Ramping the pins does not help, because the bit drivers' gain is
+over 1000 (b0 moved from 0.55 V to 3.11 V within a 2 mV step), nor do itl2,
+tolerances, gmin stepping options, either solver or clamp diodes, and rshunt
+moves the figures (1e9 ohm moved code 8 by 1.8 %). A chain of op commands
+starts cold each time, about 8 s a code. The dac_inl sweep now takes three
+points a code: at the first two, idac is tied through 1 mohm to the level
+that a replica of the steering cell gives for that code, and at the third
+the tie is gone and the point is measured. Every tie expression is a flat
+function of the sweep voltage, because a tie conductance built on its own
+node is linearised at zero on Newton's first step and injects 85 mA. A
+ternary inside a .func that calls another .func gives "no such function" in
+ngspice, so comparisons are used as 0/1 factors. On three tt samples the
+sweep agrees with the former 62 us transient within 0.07 LSB at every code,
+and a run takes about 1.7 CPU-minutes instead of about 9.5. At ss_cold about
+one code change in 15 to 20 still falls back to gmin stepping.
+
+1.20 Input servo in the DAC benches
+-----------------------------------
+
+fs_trim and dac_inl held VGP and VGN at VDD/2 with a controlled source and
+tied nctl to rep, so the input servo was open. With the real servo and the
+filter's common-mode capacitance, as in the other pump benches, the trimmed
+full-scale error moved by up to 0.17 points at an unchanged trim code, and
+by 0.89 points in one ss_cold sample whose trim code changed (10 to 11). That
+is more than a tenth of the 3 % margin, so both benches now use the real
+servo, and fs_trim refuses an operating point found through the transient
+fallback. The noise bench already had the real servo.
+
 2. Open points
 ==============
 
@@ -174,13 +260,3 @@ are recorded here:
    +5.4 %.
 
 A smaller gate swing on the switches is the next step.
-
-The replica node rises by about 28 mV when the sources return to it after a
-pulse and takes about 120 ns to settle, so at a 10 MHz reference it sat about
-40 mV above VCM while the pump ran (tt, 30 um switches). It moves each steering node by that much
-on every transition.
-
-The operating point of the replica_loop bench converges only through ngspice's
-transient fallback (a note of the sign-off run), so a node of that bench may
-be unsettled. That bench has not yet been checked with an operating point
-found directly.

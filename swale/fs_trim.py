@@ -4,6 +4,7 @@
 
 import os
 import sys
+from pathlib import Path
 
 from swale import ngspice
 
@@ -12,6 +13,8 @@ NOMINAL = 8
 CODES = range(16)
 TRIM_VDD, TRIM_TEMP = 3.3, 27.0
 FIRST_RATIO, STEP_RATIO = 0.92, 0.01
+PUMP_CURRENT = "(i(vmp) - i(vmn))/2"
+FALLBACK = "transient op started"
 
 RULE = "* " + "-" * 78
 
@@ -30,27 +33,20 @@ cref  iref 0    1p
 {rule}
 * Pump stage at code 255
 {rule}
-* nctl is tied to rep, which centres the input servo's share of the N mirror.
-xbias  iref ib_dac ib_ota ib_cmo ib_cmi ib_rep ib_steer vcm vdd 0 swale_bias
-xdac   ib_dac codes codes codes codes codes codes codes codes
-+      fstrim0 fstrim1 fstrim2 fstrim3 idac vdd 0 swale_dac
-xsteer idac up dn baltrim0 baltrim1 baltrim2 baltrim3 rep vgp vgn rep ib_steer vdd 0 swale_steer
-xrep   rep vcm ib_rep vdd 0 swale_repbuf
+* The virtual grounds sit on the filter's common-mode capacitance and the real
+* input servo drives nctl, as in the other pump benches.
+.include "{root}/benches/pump_core.inc"
 rlota  ib_ota 0 82k
 rlcmo  ib_cmo 0 82k
-rlcmi  ib_cmi 0 82k
 
-{rule}
-* Virtual grounds at VDD/2
-{rule}
-evg  vg  0   vdd 0 0.5
-vmp  vgp vg  0
-vmn  vgn vg  0
+vmp   vgp vcmnode 0
+vmn   vgn vcmnode 0
+ccm   vcmnode 0 208p
 
 {rule}
 * Static pins through 1 kohm
 {rule}
-rcode  vdd   codes    1k
+{code_pins}
 rup    vdd   up       1k
 rdn    0     dn       1k
 rbal0  0     baltrim0 1k
@@ -73,7 +69,7 @@ option temp={trim_temp}
 alter vsup dc={trim_vdd}
 {nominal_bits}
 op
-let ifs = (i(vmp) - i(vmn))/2
+let ifs = {current}
 let guess = nint((({first_ratio} + {step_ratio}*{nominal})*{target}/ifs - {first_ratio})/{step_ratio})
 if guess < {low}
   let guess = {low}
@@ -82,15 +78,17 @@ if guess > {high}
   let guess = {high}
 end
 let miss = abs(ifs - {target})
+let drop = v(vdd) - v(idac)
 set guess = "$&guess"
 set best = {nominal}
 set best_miss = "$&miss"
-let best_ifs = ifs
-set best_ifs = "$&best_ifs"
+set best_ifs = "$&ifs"
+set best_drop = "$&drop"
 {candidates}
 let fstrim = $best
 let ifs_trim_ua = $best_ifs*1e6
-print fstrim ifs_trim_ua
+let idac_drop_trim_v = $best_drop
+print fstrim ifs_trim_ua idac_drop_trim_v
 """
 
 CANDIDATE = """\
@@ -98,12 +96,14 @@ let candidate = $guess + {offset}
 set candidate = "$&candidate"
 {bits}
 op
-let ifs = (i(vmp) - i(vmn))/2
+let ifs = {current}
 let miss = abs(ifs - {target})
+let drop = v(vdd) - v(idac)
 if miss < $best_miss
   set best = $candidate
   set best_miss = "$&miss"
   set best_ifs = "$&ifs"
+  set best_drop = "$&drop"
 end
 """
 
@@ -112,13 +112,14 @@ option temp={temp}
 alter vsup dc={vdd}
 {nominal_bits}
 op
-let ifs_untrimmed_ua = (i(vmp) - i(vmn))/2*1e6
+let ifs_untrimmed_ua = {current}*1e6
 print ifs_untrimmed_ua
 {trimmed_bits}
 op
-let ifs_ua = (i(vmp) - i(vmn))/2*1e6
+let ifs_ua = {current}*1e6
 let error_pct = 100*(ifs_ua*1e-6/{target} - 1)
-print ifs_ua error_pct
+let idac_drop_v = v(vdd) - v(idac)
+print ifs_ua error_pct idac_drop_v
 """
 
 
@@ -128,6 +129,10 @@ def trim_bits():
         level = TRIM_VDD * (NOMINAL >> bit & 1)
         lines += [f"vfsd{bit}  fs{bit}   0 {level:g}", f"rfs{bit}   fs{bit}   fstrim{bit} 1k"]
     return "\n".join(lines)
+
+
+def code_pins():
+    return "\n".join(f"rcode{bit} vdd   code{bit}    1k" for bit in range(8))
 
 
 def hold_bits(code, vdd):
@@ -140,7 +145,8 @@ def hold_bits(code, vdd):
 
 
 def deck(settings, control):
-    bench = BENCH.format(rule=RULE, trim_vdd=TRIM_VDD, trim_bits=trim_bits())
+    bench = BENCH.format(rule=RULE, root=settings["root"], trim_vdd=TRIM_VDD, code_pins=code_pins(),
+                         trim_bits=trim_bits())
     return "\n".join([
         "fs_trim  full-scale trim of the DAC through the pump sources",
         f'.include "{settings["header"]}"',
@@ -157,16 +163,18 @@ def deck(settings, control):
     ])
 
 
-def search_text():
-    candidates = [CANDIDATE.format(offset=offset, target=TARGET, bits=hold_bits("$candidate", TRIM_VDD))
+def search_text(current=PUMP_CURRENT):
+    """Control lines of the search at 3.3 V and 27 C; current is the expression of the full-scale current."""
+    candidates = [CANDIDATE.format(offset=offset, target=TARGET, current=current,
+                                   bits=hold_bits("$candidate", TRIM_VDD))
                   for offset in (-1, 0, 1)]
     return SEARCH.format(trim_temp=TRIM_TEMP, trim_vdd=TRIM_VDD, nominal_bits=hold_bits(NOMINAL, TRIM_VDD),
                          first_ratio=FIRST_RATIO, step_ratio=STEP_RATIO, nominal=NOMINAL, target=TARGET,
-                         low=CODES[1], high=CODES[-2], candidates="".join(candidates))
+                         current=current, low=CODES[1], high=CODES[-2], candidates="".join(candidates))
 
 
-def corner_text(settings):
-    return CORNER.format(temp=settings["temp"], vdd=settings["vdd"], target=TARGET,
+def corner_text(settings, current=PUMP_CURRENT):
+    return CORNER.format(temp=settings["temp"], vdd=settings["vdd"], target=TARGET, current=current,
                          nominal_bits=hold_bits(NOMINAL, settings["vdd"]),
                          trimmed_bits=hold_bits("$best", settings["vdd"]))
 
@@ -174,6 +182,15 @@ def corner_text(settings):
 # ==============================================================================
 # Runs
 # ==============================================================================
+
+def run(text, folder, name):
+    """Run a deck as ngspice.run does, and refuse it if an operating point came from the transient fallback."""
+    values = ngspice.run(text, folder, name)
+    log = Path(folder) / f"{name}.log"
+    if FALLBACK in log.read_text().lower():
+        raise ngspice.SimulationError(f"{log}: an operating point took ngspice's transient fallback")
+    return values
+
 
 def check_code(value):
     code = round(value)
@@ -184,13 +201,13 @@ def check_code(value):
 
 def find_code(settings):
     """The trim code that brings code 255 nearest to 318.75 uA at 3.3 V and 27 C."""
-    values = ngspice.run(deck(settings, search_text()), settings["folder"], "fs_search")
+    values = run(deck(settings, search_text()), settings["folder"], "fs_search")
     return check_code(values["fstrim"])
 
 
 def trim_and_measure(settings):
     """Search at 3.3 V and 27 C, then measure at the corner, in one process so that the sample is kept."""
-    values = ngspice.run(deck(settings, search_text() + corner_text(settings)), settings["folder"], "fs_trim")
+    values = run(deck(settings, search_text() + corner_text(settings)), settings["folder"], "fs_trim")
     values["fstrim"] = check_code(values["fstrim"])
     return values
 
@@ -212,6 +229,8 @@ def main():
     print(f"ifs_untrimmed_ua = {values['ifs_untrimmed_ua']:.6g}")
     print(f"ifs_ua = {values['ifs_ua']:.6g}")
     print(f"error_pct = {values['error_pct']:.6g}")
+    print(f"idac_drop_trim_v = {values['idac_drop_trim_v']:.6g}")
+    print(f"idac_drop_v = {values['idac_drop_v']:.6g}")
     return 0
 
 

@@ -11,7 +11,7 @@ import os
 import re
 import sys
 
-from swale import ngspice
+from swale import fs_trim, ngspice
 
 DECK = """noise bench, {name}
 .include "{header}"
@@ -67,11 +67,11 @@ def main():
     settings = settings_from(os.environ)
     nodes = settings["folder"] / "nodes.txt"
     try:
-        point = ngspice.run(DECK.format(name="operating point", options=".options klu", nodeset="",
+        point = fs_trim.run(DECK.format(name="operating point", options=".options klu", nodeset="",
                                         control=OPERATING_POINT.format(nodes=nodes), **settings),
                             settings["folder"], "noise_op")
         guess = nodeset(nodes.read_text())
-        values = ngspice.run(DECK.format(name="noise", options="", nodeset=guess, control=NOISE, **settings),
+        values = fs_trim.run(DECK.format(name="noise", options="", nodeset=guess, control=NOISE, **settings),
                              settings["folder"], "noise")
     except (ngspice.SimulationError, ValueError, OSError) as error:
         sys.exit(f"noise: {error}")

@@ -7,11 +7,13 @@ import pytest
 from swale import fs_trim, ngspice
 
 # The pump's differential current is a B-source of the trim pins, with a gain
-# error, a supply slope of 1 %/V and a temperature slope of 0.01 %/K.
+# error, a supply slope of 1 %/V and a temperature slope of 0.01 %/K. The
+# mirror input sits 1.25 V below vdd at 27 C and moves by 0.2 %/K.
 STAND_IN = """fs_trim stand-in
 vsup  vdd 0 3.3
 vmp   vgp 0 0
 vmn   vgn 0 0
+bidac idac 0 v=v(vdd) - 1.25*(1 + 2e-3*(temper - 27))
 bcode code 0 v=(v(fstrim0) + 2*v(fstrim1) + 4*v(fstrim2) + 8*v(fstrim3))/v(vdd)
 bp    0   vgp i=318.75u*{gain}*(0.92 + 0.01*v(code))*(1 + 0.01*(v(vdd) - 3.3))*(1 + 1e-4*(temper - 27))
 bn    vgn 0   i=318.75u*{gain}*(0.92 + 0.01*v(code))*(1 + 0.01*(v(vdd) - 3.3))*(1 + 1e-4*(temper - 27))
@@ -50,6 +52,12 @@ def test_corner_is_measured_at_its_own_supply_and_temperature(tmp_path):
     assert values["error_pct"] == pytest.approx(100 * (drift - 1), rel=1e-4)
 
 
+def test_mirror_input_drop_is_read_at_trim_and_at_the_corner(tmp_path):
+    values = simulate(tmp_path, 1.0, vdd=3.0, temp=-40.0)
+    assert values["idac_drop_trim_v"] == pytest.approx(1.25, rel=1e-6)
+    assert values["idac_drop_v"] == pytest.approx(1.25 * (1 + 2e-3 * (-40 - 27)), rel=1e-6)
+
+
 def test_pins_start_at_the_nominal_code():
     levels = {line.split()[0]: float(line.split()[-1]) for line in fs_trim.trim_bits().splitlines() if line.startswith("vfsd")}
     assert levels == {"vfsd0": 0.0, "vfsd1": 0.0, "vfsd2": 0.0, "vfsd3": 3.3}
@@ -64,6 +72,30 @@ def test_search_reaches_both_ends(tmp_path, gain, code):
 def test_a_bad_code_is_refused(value):
     with pytest.raises(ngspice.SimulationError):
         fs_trim.check_code(value)
+
+
+def test_pump_pins_hold_every_code_bit_high():
+    lines = fs_trim.code_pins().splitlines()
+    assert [line.split()[1:] for line in lines] == [["vdd", f"code{bit}", "1k"] for bit in range(8)]
+
+
+def test_transient_fallback_is_refused(tmp_path):
+    deck = """fallback
+v1 top 0 3
+r1 top mid 2k
+r2 mid 0 1k
+c1 mid 0 1p
+.control
+optran 0 0 0 1n 100n 0
+op
+let low = v(mid)
+print low
+.endc
+.end
+"""
+    with pytest.raises(ngspice.SimulationError, match="fallback"):
+        fs_trim.run(deck, tmp_path, "fallback")
+    assert fs_trim.run(deck.replace("optran 0 0 0 1n 100n 0\n", ""), tmp_path, "direct")["low"] == pytest.approx(1.0)
 
 
 def test_missing_environment_stops():

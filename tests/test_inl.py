@@ -99,3 +99,46 @@ def test_main_fails_on_bad_files(tmp_path, name):
 
 def test_main_fails_without_a_file(tmp_path):
     assert run_main(tmp_path).returncode != 0
+
+
+# ==============================================================================
+# Code sweep of benches/dac_inl.sp
+# ==============================================================================
+
+SWEEP_PARTS = (".func", "vstep", "bcode", "rcode", "btie", "brep")
+
+
+BENCH = Path(__file__).parent.parent / "benches" / "dac_inl.sp"
+
+
+def sweep_table(tmp_path):
+    """Code pins, tie and replica current at every point of the bench's sweep, on stand-in nodes."""
+    deck = BENCH.read_text()
+    lines = [line for line in deck.splitlines() if line.startswith(SWEEP_PARTS)]
+    control = ["dc vstep 24 767 1",
+               "wrdata sweep.txt " + " ".join(f"v(code{bit})" for bit in range(8)) + " i(vtie) i(vrep)"]
+    text = "\n".join(["sweep of dac_inl", ".param vdd=3.3 iref=10u",
+                      "vidac idac_s 0 1.001", "vtie idac idac_s 0", "vidacr idacr 0 1", "vrep idacr_r 0 0",
+                      *[line.replace("brep  idacr 0", "brep  idacr_r 0") for line in lines],
+                      ".control", *control, ".endc", ".end", ""])
+    (tmp_path / "sweep.sp").write_text(text)
+    subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=tmp_path, capture_output=True, check=True)
+    rows = [list(map(float, line.split())) for line in (tmp_path / "sweep.txt").read_text().splitlines()]
+    table = {}
+    for row in rows:
+        step = round(row[0])
+        code = sum(round(row[1 + 2 * bit] / 3.3) << bit for bit in range(8))
+        table[step] = (code, row[-3], row[-1])
+    return table
+
+
+def test_sweep_frees_idac_at_every_measured_code(tmp_path):
+    assert "id_all[3*k + 2]" in BENCH.read_text()
+    table = sweep_table(tmp_path)
+    assert sorted(table) == list(range(24, 768))
+    for step, (code, tie, replica) in table.items():
+        wanted, phase = divmod(step, 3)
+        held = wanted - (phase == 0)
+        assert code == held
+        assert replica == pytest.approx(-held * 1.25e-6, rel=1e-9)
+        assert tie == (pytest.approx(0.0, abs=1e-15) if phase == 2 else pytest.approx(-1.0, rel=1e-6))
