@@ -45,16 +45,20 @@ signoff: array layout
 # ==============================================================================
 # Each block's shortest bench once at the crossings of process, supply,
 # temperature and passives that no sign-off corner reaches, two samples where a
-# row has mismatch. The rows are judged in build/crossings/spec/table.md.
+# row has mismatch, and the balance bench at the crossings of P against N. The
+# rows are judged in build/crossings/*/spec/table.md.
 
 CROSSING_CONFIG  := crossings/swale_pump_crossings.toml
-CROSSING_BENCHES := fs_trim balance pulse8 rep_train replica_loop ota_loop cmfb_loop servo_loop noise startup
+CROSSING_BENCHES := fs_trim pulse8 rep_train replica_loop ota_loop cmfb_loop servo_loop noise startup
 CROSSING_CORNERS := ff_hot_lowv,ss_hot_lowv,sf_cold_lowv,fs_cold_lowv,sf_hot_highv,fs_hot_highv,ss_cold_passive_bcs,ff_hot_passive_wcs
+BALANCE_CORNERS  := sf_cold_lowv,fs_cold_lowv,sf_hot_highv,fs_hot_highv
 JOBS             ?= $(shell nproc)
 
 crossings: array layout
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-		--samples 2 -j $(JOBS) --out build/crossings
+		--samples 2 -j $(JOBS) --out build/crossings/blocks
+	signoff sim $(CROSSING_CONFIG) balance --corner $(BALANCE_CORNERS) \
+		--samples 2 -j $(JOBS) --out build/crossings/balance
 
 # ==============================================================================
 # Datasheet plots

@@ -150,3 +150,66 @@ the project's own configuration.
        24 um switches the UP row is met (+4.6 %) and the DN row misses in
        one of five ff_hot samples (+5.4 %). It stays in signoff/pending.
      - pulse8_abs_up, pulse8_abs_dn
+
+3. Review of the first circuit
+==============================
+
+The first whole circuit was read as a design review reads it: every leaf
+netlist, the benches, the loop_gain and INL waveforms, and a clean-clone run
+of the whole CI. Five cases were raised. The table gives each case with its
+severity, the repair and the run that covers it. The numbers continue those
+of the plan's review (findings 12 to 16).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Repair
+     - Covering run
+   * - 12
+     - A 10 MHz train of equal pulses at code 255 was said to hold REP about
+       40 mV above VCM, moving each steering node by that much at every
+       transition.
+     - serious
+     - The offset did not reproduce on the present circuit (0.35 mV to
+       0.46 mV with the first buffer). The bench that was to show it found
+       instead that replica_loop hid the servo pair's negative conductance
+       on REP, and that the buffer had under 20 degrees while sinking
+       50 uA. Its output stage now carries 160 uA with a 3.9 kohm zero
+       resistor (design notes 1.16 and 1.17).
+     - rep_train (rep_offset_255), replica_loop (replica_stability)
+   * - 13
+     - replica_loop reached its operating point only through ngspice's
+       transient fallback, so a node might be unsettled.
+     - moderate
+     - Every operating point of the bench is followed by a 20 us transient,
+       and the drift of every node is bounded (design notes 1.18).
+     - replica_loop (replica_op_settled)
+   * - 14
+     - ota_loop loaded the OTA inputs with the filter alone.
+     - moderate
+     - The bench now carries the pump stage on VGP and VGN, with the
+       steering cell's outputs and the input servo's sense network, both
+       switches off.
+     - ota_loop (ota_phase_margin, ota_dc_gain, ota_stability)
+   * - 15
+     - fs_trim, dac_inl and noise held VGP and VGN with a controlled source
+       and tied nctl to REP, so the input servo was open.
+     - moderate
+     - fs_trim and dac_inl now hold the virtual grounds on the filter's
+       common-mode capacitance with the real servo, because the trimmed
+       full-scale figure moved by more than a tenth of its margin. The
+       noise bench already did (design notes 1.20).
+     - fs_trim (fs_trimmed), dac_inl (inl), noise
+   * - 16
+     - CI took about 33 minutes and 246 CPU-minutes before the extracted
+       array was added, against 30 minutes on 8 cores and 200 CPU-minutes.
+     - moderate
+     - dac_inl steps its codes in a .dc sweep (design notes 1.19), and the
+       balance bench estimates its trim from two operating points before
+       its pulse trains. The crossing corners run outside CI, as make
+       crossings.
+     - the CI times in the README

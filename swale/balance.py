@@ -3,7 +3,11 @@
 # ------------------------------------------------------------------------------
 """Finds baltrim at code 255, 3.3 V and 27 C on one mismatch sample, then
 measures the net differential charge per cycle at codes 255 and 8 at the
-corner, with equal 5 ns UP and DN pulses."""
+corner, with equal 5 ns UP and DN pulses.
+
+The trim is first estimated from two operating points with UP and DN both
+held on, which give the net current of an overlap without its edge charge,
+and is then checked and corrected with pulse trains."""
 
 import os
 import sys
@@ -29,9 +33,7 @@ DECK = """balance run {name}
 vdd   vdd 0 {{vdd}}
 iiref vdd iref {{iref}}
 
-* equal UP and DN pulses at 10 MHz; single UP and DN pulses after them
-vupin upin 0 pwl(0 0 {pulses_up})
-vdnin dnin 0 pwl(0 0 {pulses_dn})
+{drive}
 rup   upin up 1k
 rdn   dnin dn 1k
 
@@ -40,14 +42,29 @@ vmn   vgn vcmnode 0
 ccm   vcmnode 0 208p
 
 .control
-tran 0.5n {stop}n
+{control}.endc
+.end
+"""
+
+PULSES = """* equal UP and DN pulses at 10 MHz; single UP and DN pulses after them
+vupin upin 0 pwl(0 0 {pulses_up})
+vdnin dnin 0 pwl(0 0 {pulses_dn})"""
+
+TRAIN = """tran 0.5n {stop}n
 let id = (i(vmp) - i(vmn))/2
 meas tran net integ id from=215n to=315n
 meas tran nctl_v find v(nctl) at=315n
 meas tran rep_v find v(rep) at=315n
 print net nctl_v rep_v
-{single}.endc
-.end
+{single}"""
+
+HELD = """* UP and DN both held on
+vupin upin 0 {vdd}
+vdnin dnin 0 {vdd}"""
+
+OVERLAP = """op
+let id_overlap = (i(vmp) - i(vmn))/2
+print id_overlap
 """
 
 
@@ -65,18 +82,30 @@ def edges(starts, vdd):
     return " ".join(points)
 
 
+def deck(settings, name, code, baltrim, fstrim, vdd, temp, drive, control):
+    return DECK.format(
+        name=name, header=settings["header"], netlist=settings["netlist"], root=settings["root"],
+        temp=temp, vdd=vdd, iref=settings["iref"], code=code, fstrim=fstrim, baltrim=baltrim,
+        drive=drive, control=control)
+
+
 def simulate(settings, name, code, baltrim, fstrim, vdd, temp, single=False):
     """Net charge of one cycle, and the single UP and DN pulse charges when asked."""
     pairs = [20, 120, 220]
     up = pairs + ([400] if single else [])
     dn = pairs + ([500] if single else [])
-    text = DECK.format(
-        name=name, header=settings["header"], netlist=settings["netlist"], root=settings["root"],
-        temp=temp, vdd=vdd, iref=settings["iref"], code=code, fstrim=fstrim, baltrim=baltrim,
-        pulses_up=edges(up, vdd), pulses_dn=edges(dn, vdd), stop=600 if single else 320,
-        single=SINGLE if single else "")
+    drive = PULSES.format(pulses_up=edges(up, vdd), pulses_dn=edges(dn, vdd))
+    control = TRAIN.format(stop=600 if single else 320, single=SINGLE if single else "")
+    return ngspice.run(deck(settings, name, code, baltrim, fstrim, vdd, temp, drive, control),
+                       settings["folder"], name)
+
+
+def overlap_share(settings, baltrim, fstrim):
+    """Net share of a 5 ns overlap at code 255, 3.3 V and 27 C, from the held operating point."""
+    name = f"held{baltrim}"
+    text = deck(settings, name, 255, baltrim, fstrim, TRIM_VDD, TRIM_TEMP, HELD.format(vdd=TRIM_VDD), OVERLAP)
     values = ngspice.run(text, settings["folder"], name)
-    return values
+    return share_pct(values["id_overlap"] * WIDTH, 255)
 
 
 def share_pct(net, code):
@@ -94,11 +123,9 @@ def pick_trim(share_low, share_high, low=TRIM_LOW, high=TRIM_HIGH):
 
 
 def refine(trim, share, slope):
-    """One step towards zero when the checked code is off by more than half a step."""
-    if abs(share) <= abs(slope) / 2:
-        return trim
-    step = -1 if share * slope > 0 else 1
-    return min(max(trim + step, TRIM_CODES[0]), TRIM_CODES[-1])
+    """The code that the slope says brings the checked share nearest to zero."""
+    wanted = trim - round(share / slope)
+    return min(max(wanted, TRIM_CODES[0]), TRIM_CODES[-1])
 
 
 def settings_from(environment):
@@ -116,11 +143,9 @@ def main():
     fstrim = fs_trim.find_code(settings)
 
     # balance trim at code 255, 3.3 V and 27 C
+    held = {trim: overlap_share(settings, trim, fstrim) for trim in (TRIM_LOW, TRIM_HIGH)}
+    trim, slope = pick_trim(held[TRIM_LOW], held[TRIM_HIGH])
     shares = {}
-    for trim in (TRIM_LOW, TRIM_HIGH):
-        values = simulate(settings, f"trim{trim}", 255, trim, fstrim, TRIM_VDD, TRIM_TEMP)
-        shares[trim] = share_pct(values["net"], 255)
-    trim, slope = pick_trim(shares[TRIM_LOW], shares[TRIM_HIGH])
     values = simulate(settings, f"check{trim}", 255, trim, fstrim, TRIM_VDD, TRIM_TEMP)
     shares[trim] = share_pct(values["net"], 255)
     better = refine(trim, shares[trim], slope)

@@ -37,6 +37,13 @@ def test_refine_steps_towards_zero():
     assert balance.refine(15, -0.4, 0.5) == 15
 
 
+def test_refine_takes_as_many_steps_as_the_slope_gives():
+    assert balance.refine(8, 1.2, 0.5) == 6
+    assert balance.refine(8, -1.2, 0.5) == 10
+    assert balance.refine(8, 1.2, -0.5) == 10
+    assert balance.refine(1, 2.0, 0.5) == 0
+
+
 def test_pulse_edges_are_five_ns_wide():
     points = balance.edges([20], 3.3).split()
     times = [float(word[:-1]) for word in points[0::2]]
