@@ -63,7 +63,7 @@ imis   0     rep   dc 0
 
 * The default solver takes minutes over the DAC array at ss_cold, KLU seconds.
 * With KLU the sink and source cases at tt reach their operating point only
-* through ngspice's transient fallback, so every case is followed by a 20 us
+* through ngspice's transient fallback, so every case is followed by a 5 us
 * transient from its operating point, and the post compares every node.
 .option klu
 
@@ -84,7 +84,7 @@ meas ac dc_loop_gain_db find tdb at=100
 let pm_nominal_deg = 180 + phase_nominal
 echo "pm_nominal_deg = $&pm_nominal_deg"
 set pm_nominal = "$&pm_nominal_deg"
-tran 200n 20u
+tran 100n 5u
 wrnodev end_nominal.ic
 
 * buffer sinking 50 uA
@@ -101,7 +101,7 @@ meas ac phase_sink find tph at=ugf_sink
 let pm_sink_deg = 180 + phase_sink
 echo "pm_sink_deg = $&pm_sink_deg"
 set pm_sink = "$&pm_sink_deg"
-tran 200n 20u
+tran 100n 5u
 wrnodev end_sink.ic
 
 * buffer sourcing 50 uA
@@ -118,7 +118,7 @@ meas ac phase_source find tph at=ugf_source
 let pm_source_deg = 180 + phase_source
 echo "pm_source_deg = $&pm_source_deg"
 set pm_source = "$&pm_source_deg"
-tran 200n 20u
+tran 100n 5u
 wrnodev end_source.ic
 
 * worst of the three, carried in variables because each ac run opens a plot

@@ -123,24 +123,26 @@ xn2c  nn2  ib   dn2 vss sg13_hv_nmos w=72u l=1u ng=4
 * ==============================================================================
 * About 0.3 V across each at 319 uA and ss, -40 C. The PMOS width trades that
 * drop against the edge charge of a code-8 pulse, which grows with it.
-* Half-size dummies on the output side take back most of the channel charge.
+* Dummies of 5/6 the switch width on the output side take back part of the
+* edge charge. They began at half size, and 20 um lowered the code-8 pulse
+* excess at ff_hot by 0.15 points where 16 um gave 0.09.
 
 * P1: vgp on UP, else rep
 xsp1o vgp  upc  np1 vdd sg13_hv_pmos w=24u l=0.5u ng=2
 xsp1r rep  upt  np1 vdd sg13_hv_pmos w=24u l=0.5u ng=2
-xdp1  vgp  upt  vgp vdd sg13_hv_pmos w=12u l=0.5u
+xdp1  vgp  upt  vgp vdd sg13_hv_pmos w=20u l=0.5u
 * P2: vgn on DN, else rep
 xsp2o vgn  dnc  np2 vdd sg13_hv_pmos w=24u l=0.5u ng=2
 xsp2r rep  dnt  np2 vdd sg13_hv_pmos w=24u l=0.5u ng=2
-xdp2  vgn  dnt  vgn vdd sg13_hv_pmos w=12u l=0.5u
+xdp2  vgn  dnt  vgn vdd sg13_hv_pmos w=20u l=0.5u
 * N1: vgp on DN, else rep
 xsn1o vgp  dnt  nn1 vss sg13_hv_nmos w=6u l=0.5u
 xsn1r rep  dnc  nn1 vss sg13_hv_nmos w=6u l=0.5u
-xdn1  vgp  dnc  vgp vss sg13_hv_nmos w=3u l=0.5u
+xdn1  vgp  dnc  vgp vss sg13_hv_nmos w=5u l=0.5u
 * N2: vgn on UP, else rep
 xsn2o vgn  upt  nn2 vss sg13_hv_nmos w=6u l=0.5u
 xsn2r rep  upc  nn2 vss sg13_hv_nmos w=6u l=0.5u
-xdn2  vgn  upc  vgn vss sg13_hv_nmos w=3u l=0.5u
+xdn2  vgn  upc  vgn vss sg13_hv_nmos w=5u l=0.5u
 
 * ==============================================================================
 * UP and DN drivers

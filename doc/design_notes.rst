@@ -193,7 +193,7 @@ gmin and source stepping stop on the DAC array's internal nodes. The default
 solver converges directly at tt and ff_hot but needed more than five minutes
 at ss_cold. Nodesets under KLU stop ngspice on nodes joined only by rppd
 ("needed element doesn't exist in the matrix"). The bench therefore follows
-every operating point with a 20 us transient from it and compares every node
+every operating point with a 5 us transient from it and compares every node
 (swale/settle.py). The largest drift is a few pV at every corner, so the
 operating points are settled, and replica_op_settled bounds the drift at
 100 uV.

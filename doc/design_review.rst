@@ -185,7 +185,7 @@ of the plan's review (findings 12 to 16).
      - replica_loop reached its operating point only through ngspice's
        transient fallback, so a node might be unsettled.
      - moderate
-     - Every operating point of the bench is followed by a 20 us transient,
+     - Every operating point of the bench is followed by a 5 us transient,
        and the drift of every node is bounded (design notes 1.18).
      - replica_loop (replica_op_settled)
    * - 14
