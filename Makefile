@@ -55,10 +55,12 @@ BALANCE_CORNERS  := sf_cold_lowv,fs_cold_lowv,sf_hot_highv,fs_hot_highv
 JOBS             ?= $(shell nproc)
 
 crossings: array layout
+	status=0; \
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-		--samples 2 -j $(JOBS) --out build/crossings/blocks
+		--samples 2 -j $(JOBS) --out build/crossings/blocks || status=1; \
 	signoff sim $(CROSSING_CONFIG) balance --corner $(BALANCE_CORNERS) \
-		--samples 2 -j $(JOBS) --out build/crossings/balance
+		--samples 2 -j $(JOBS) --out build/crossings/balance || status=1; \
+	exit $$status
 
 # ==============================================================================
 # Datasheet plots

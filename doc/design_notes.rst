@@ -258,5 +258,28 @@ are recorded here:
    pulse8 at ff_hot from 4.86 % to 2.9 %. pulse8_abs_up now holds in every
    sample, and pulse8_abs_dn misses in one of the five ff_hot samples, at
    +5.4 %.
+4. With the extracted array in the benches, each mismatch sample draws its
+   devices in the layout's order, so the five samples are new dies.
+   pulse8_abs_up then read +5.02 % in ff_hot sample 5. The output-side
+   dummies were widened from half the switch width (12 um and 3 um) to 20 um
+   and 5 um, which lowered pulse8 at ff_hot from 2.92 % to 2.77 % (16 um
+   gave 2.83 %). In the sign-off run pulse8_abs_up is then +4.80 % at worst
+   and pulse8_abs_dn +5.09 % (ff_hot sample 4), still one miss.
 
-A smaller gate swing on the switches is the next step.
+The dummies act on only a small part of the edge charge, so the charge does
+not come from the switch channels. A smaller gate swing on the switches is
+the next step.
+
+Start-up under mismatch is open. The crossing run (datasheet section 7)
+simulated the startup bench with two fixed-seed mismatch samples at every
+crossing corner, and mismatch sample 1 failed at all eight of them. The same
+sample fails at tt (3.3 V, 27 C): after the supply ramp nctl and cmc sit at
+the supply (3.27 V), both OTA outputs near 3.0 V and VGP and VGN at 2.81 V,
+while REP and VCM are correct (1.648 V). Both common-mode loops are railed in
+a second stable state, so this die never starts. The nominal die and sample
+2 settle within 2.2 us at every corner. The locked startup row runs the
+nominal die only, so CI does not see it. The cause is not yet found; the
+next step is to find which amplifier's offset in sample 1 lets the OTA's
+input common mode leave its range during the ramp, and to give the input
+servo or the output CMFB a start-up clamp. It stands in signoff/pending as
+startup/mismatch_sample_1.

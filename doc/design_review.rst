@@ -156,8 +156,9 @@ the project's own configuration.
 
 The first whole circuit was read as a design review reads it: every leaf
 netlist, the benches, the loop_gain and INL waveforms, and a clean-clone run
-of the whole CI. Five cases were raised. The table gives each case with its
-severity, the repair and the run that covers it. The numbers continue those
+of the whole CI. Five cases were raised there, and a sixth (17) came later
+from the crossing run. The table gives each case with its severity, the
+repair and the run that covers it. The numbers continue those
 of the plan's review (findings 12 to 16).
 
 .. list-table::
@@ -213,3 +214,14 @@ of the plan's review (findings 12 to 16).
        its pulse trains. The crossing corners run outside CI, as make
        crossings.
      - the CI times in the README
+   * - 17
+     - The startup bench with fixed-seed mismatch, run at the crossing
+       corners and at tt: in sample 1 both common-mode loops rail after the
+       supply ramp (nctl and cmc at the supply, VGP and VGN at 2.81 V at
+       tt), so that die never starts. The nominal die and sample 2 start
+       within 2.2 us.
+     - serious
+     - None yet. The cause is open and listed in signoff/pending
+       (design notes 2).
+     - make crossings; startup with --samples 2 at tt
+
