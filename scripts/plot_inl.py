@@ -40,7 +40,7 @@ def main():
     axes.set_ylabel("endpoint INL (LSB)")
     axes.set_xlim(8, 255)
     axes.grid(True, alpha=0.3)
-    axes.set_title(f"dac_inl bench, schematic, tt, {len(files)} mismatch samples, untrimmed", fontsize=10)
+    axes.set_title(f"dac_inl bench, extracted DAC array, tt, {len(files)} mismatch samples, untrimmed", fontsize=10)
     figure.tight_layout()
     figure.savefig(args.out, dpi=90)
     return 0

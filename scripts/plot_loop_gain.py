@@ -44,7 +44,7 @@ def main():
     bottom.set_xlabel("time (ns)")
     bottom.legend(loc="best")
     bottom.grid(True, alpha=0.3)
-    figure.suptitle("loop_gain bench, schematic, tt 3.3 V 27 C: eight 5 ns UP pulses at code 255", fontsize=10)
+    figure.suptitle("loop_gain bench, extracted DAC array, tt 3.3 V 27 C: eight 5 ns UP pulses at code 255", fontsize=10)
     figure.tight_layout()
     figure.savefig(args.out, dpi=90)
     return 0

@@ -14,6 +14,10 @@ source ever turns off. When UP and DN overlap, as they do in lock, the DAC and
 reference noise and the switch charge are common to both virtual grounds and
 cancel in the differential output.
 
+The DAC unit array, with the eight units of the reference leg that sets its
+bias, is drawn common-centroid in KLayout from the kit's PCells, and every
+pump bench simulates it from its extracted netlist.
+
 ```
  iref --> swale_bias --> bias currents, VCM = VDD/2
              |
@@ -26,28 +30,34 @@ cancel in the differential output.
 
 ## Results
 
-The figures below come from one `signoff run signoff/swale_pump.toml` on a
-clean clone (`.ci/run`), on the schematic netlists (no layout is drawn yet),
-over the corners tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and ff_hot
-(ff, 3.6 V, 85 C), with fixed-seed mismatch samples where a row has them. The
-worst value over corners and samples is given. The verdict was SIGNOFF OPEN.
+The figures below come from one clean-clone run of `.ci/run` (commit
+7b91cfb), repeated unchanged at commit 3befdb2, which runs `signoff run` on signoff/swale_dac_array.toml and on
+signoff/swale_pump.toml. Every pump bench simulates the drawn DAC unit array
+from its extracted netlist (capacitance only) and the other blocks from their
+schematics. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and
+ff_hot (ff, 3.6 V, 85 C), with fixed-seed mismatch samples where a row has
+them, and the worst value over corners and samples is given. The drawn array
+was signed off (SIGNOFF PASS). The pump ended SIGNOFF OPEN on its rows: every
+failing row stands in signoff/pending. No figure comes from the model yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| fs_trimmed, trimmed full scale against 318.75 uA | +-3 % | +0.55 % | tt, 5 samples a corner | met |
-| inl, untrimmed endpoint INL, codes 8 to 255 | 1.5 LSB | 0.33 LSB | tt, 10 samples | met |
-| balance_255, net charge per cycle at code 255 | 1 % | 0.11 % | ss_cold, 5 samples a corner | met |
-| balance_8, net charge per cycle at code 8 | 3 % | 1.30 % | ss_cold, 5 samples a corner | met |
-| pulse_up_8 / pulse_dn_8, 5 ns pulse against the DC code-8 current | +-5 % | +2.91 % / +2.84 % | ff_hot | met |
+| fs_trimmed, trimmed full scale against 318.75 uA | +-3 % | -0.52 % | ss_cold, 5 samples a corner | met |
+| fs_trimmed_dac, DAC alone, drawn and extracted array | +-3 % | +0.49 % | ff_hot, 5 samples a corner | met |
+| inl, untrimmed endpoint INL, codes 8 to 255 | 1.5 LSB | 0.28 LSB | tt, 10 samples | met |
+| balance_255, net charge per cycle at code 255 | 1 % | 0.16 % | tt, 5 samples a corner | met |
+| balance_8, net charge per cycle at code 8 | 3 % | 1.27 % | ss_cold, 5 samples a corner | met |
+| pulse_up_8 / pulse_dn_8, 5 ns pulse against the DC code-8 current | +-5 % | +2.77 % / +2.77 % | ff_hot | met |
 | ota_phase_margin, OTA in its integrator loop | 60 deg | 85.7 deg | ss_cold | met |
-| ota_dc_gain | 60 dB | 70.2 dB | ss_cold | met |
+| ota_dc_gain | 60 dB | 69.4 dB | ss_cold | met |
 | noise, i_d at 1 MHz, code 255, both switches on (.noise estimate) | 15 pA/rtHz | 4.34 pA/rtHz | ff_hot | met |
-| power, whole circuit at code 255 | 11 mW | 8.43 mW | tt | met |
-| transfer_typical, whole circuit, 8 UP pulses at code 128 | +-5 % | -1.46 % | tt | met |
-| gain_flatness, codes 32 to 255 | 3 % | 0.91 % | ff_hot | met |
-| ota_stability, cmfb_stability, servo_stability, replica_stability | 45 deg | 84.2, 76.2, 74.7, 66.8 deg | ff_hot | met |
-| startup, common modes within 50 mV after the supply ramp | 20 us | 1.81 us | ff_hot | met |
+| power, whole circuit at code 255 | 11 mW | 8.75 mW | tt | met |
+| transfer_typical, whole circuit, 8 UP pulses at code 128 | +-5 % | -1.50 % | tt | met |
+| gain_flatness, codes 32 to 255 | 3 % | 0.87 % | ff_hot | met |
+| ota_stability, cmfb_stability, servo_stability, replica_stability | 45 deg | 84.2, 76.2, 74.7, 78.9 deg | ff_hot | met |
+| startup, common modes within 50 mV after the supply ramp (nominal die) | 20 us | 1.82 us | ff_hot | met |
 | model_fs, model against transistors | +-2 % | | | not built (pending) |
+| logic_bench, logic_reset, logic slack and routing (seven rows) | | | | not built (pending) |
 | noise_stretch (stretch) | 10 pA/rtHz | 4.34 pA/rtHz | ff_hot | met |
 | output_cm_stretch (stretch) | +-30 mV | +23.1 mV | ff_hot | met |
 
@@ -56,16 +66,27 @@ the table below.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| fs_trimmed_ss_hot | +-3 % | -0.59 % | ss, 3.0 V, 85 C, 5 samples | met |
-| balance_255_ss_hot / balance_8_ss_hot | 1 % / 3 % | 0.12 % / 0.87 % | ss, 3.0 V, 85 C, 5 samples | met |
-| pulse8_abs_up, code-8 pulse after trim against 10 uA x 5 ns | +-5 % | +4.59 % | ff_hot, 5 samples a corner | met |
-| pulse8_abs_dn | +-5 % | +5.38 % | ff_hot sample 3 | missed (pending) |
-| servo_margin_8, nctl against rep at code 8 | 100 mV | 76.8 mV | ss_cold, 5 samples a corner | met |
+| fs_trimmed_ss_hot | +-3 % | -0.26 % | ss, 3.0 V, 85 C, 5 samples | met |
+| balance_255_ss_hot / balance_8_ss_hot | 1 % / 3 % | 0.22 % / 0.93 % | ss, 3.0 V, 85 C, 5 samples | met |
+| pulse8_abs_up, code-8 pulse after trim against 10 uA x 5 ns | +-5 % | +4.80 % | ff_hot, 5 samples a corner | met |
+| pulse8_abs_dn | +-5 % | +5.09 % | ff_hot sample 4 | missed (pending) |
+| servo_margin_8, nctl against rep at code 8 | 100 mV | 75.0 mV | ss_cold, 5 samples a corner | met |
 | windup_recovery_8, 20 us of UP at code 8, then DN | 30 us | 18.5 us | tt | met |
+| rep_offset_255, REP against VCM in a 10 MHz train at code 255 | 10 mV | 0.19 mV | ss_cold | met |
+| replica_op_settled, node drift after each replica_loop operating point | 100 uV | 10 uV | tt | met |
 
-Still missing are the model, the drawn and extracted DAC array, the control
-logic and three planted faults. They stand in `signoff/pending` with the one
-missed row.
+Both planted faults are caught in the run of commit 3befdb2: the swapped
+steering gates by pulse_up_8, and a switch gate of one bit-5 unit drawn onto
+the b6 line by LVS of the array. (At commit 7b91cfb the steering patch no
+longer applied to the resized dummies; tests/test_faults.py now checks that
+every patch applies.)
+
+Three findings stand open in signoff/pending beside pulse8_abs_dn. In the
+startup bench with fixed-seed mismatch, sample 1 never starts, at tt and at
+all eight crossing corners (both common-mode loops rail); the locked startup
+row runs the nominal die only. At sf, 3.0 V, -40 C the replica_loop bench
+finds no operating point for its mismatch samples. Still to build are the
+model, the control logic and the model's and the logic's faults.
 
 ## Set-up and use
 
@@ -77,33 +98,46 @@ is signed off; `SIGNOFF OPEN` means that every failing item stands in
 
 | Command | What it does |
 |---|---|
-| `make setup run` | installs the Python packages and simulates the whole circuit at typical (the loop_gain bench at tt) |
-| `make setup test` | installs the Python packages, runs the pytest tests, then `signoff run signoff/swale_pump.toml` |
-| `make plots` | redraws the datasheet plots (loop_gain at tt, and the INL of the last sign-off run) |
+| `make setup run` | installs the Python packages, draws the DAC unit array and simulates the whole circuit at typical (the loop_gain bench at tt) |
+| `make setup test` | installs the Python packages, runs the pytest tests, draws the array, then `signoff run` on signoff/swale_dac_array.toml and signoff/swale_pump.toml |
+| `make layout` | draws the DAC unit array into build/layout/swale_dac_array.gds with KLayout |
+| `make crossings` | runs the shortest benches at the crossing corners outside CI (datasheet section 7); over an hour on 4 cores |
+| `make plots` | redraws the datasheet plots (loop_gain at tt, the INL of the last sign-off run, and the layout) |
 
-`.ci/run` installs what it uses and calls `make test`.
+`.ci/run` installs what it uses and calls `make test`. It also needs KLayout
+(`klayout`) for the layout and the kit's PCells.
 
-The CPU time of each bench was taken from the run folders of the same run,
-on one thread per run. The whole `signoff run` took 35 minutes on 8 cores.
+The last clean-clone run of `.ci/run` (commit 3befdb2, the same circuits and
+benches as the results) took 28 min 15 s on 8 cores and 207 CPU-minutes (user
+time of `time bash .ci/run`), against 30 minutes and 200 CPU-minutes, so the
+CPU budget is missed by 7 minutes. The run before it (commit 7b91cfb) took
+27 min 56 s and 192 CPU-minutes. Both ran beside a niced crossing run on the
+same machine, which shares caches and memory with them. The time of each run below was read from its run folder in
+the run of commit 7b91cfb, with eight runs sharing eight cores, so it is wall
+time per run, close to its CPU time.
 
-| Bench | Runs | CPU time per run |
-|---|---|---|
-| dac_inl | 10 | 12 min |
-| balance | 20 | 3 to 5 min |
-| loop_gain | 3 | 5 min |
-| startup | 3 | 2.5 min |
-| fs_trim | 20 | 0.6 to 1.7 min |
-| windup | 3 | 1.3 min |
-| pulse8, power, replica_loop | 3, 1, 3 | under 3 min |
-| noise, servo_loop, ota_loop, cmfb_loop | 3 each | under 0.5 min |
+| Bench | Runs | Time per run | Total |
+|---|---|---|---|
+| balance | 20 | 4.1 to 5.5 min | 93 min |
+| fs_trim | 20 | 1.0 to 2.1 min | 33 min |
+| dac_inl | 10 | 1.9 to 2.9 min | 23 min |
+| loop_gain | 3 | 6.7 to 6.9 min | 20 min |
+| startup | 3 | 3.4 to 3.5 min | 10 min |
+| replica_loop | 3 | 1.5 to 6.5 min | 10 min |
+| windup | 3 | 1.9 to 2.2 min | 6 min |
+| rep_train, pulse8, power | 3, 3, 1 | about 1 min | 7 min |
+| ota_loop, servo_loop, noise, cmfb_loop | 3 each | under 0.5 min | 3 min |
+| dac_fs (array configuration) | 15 | about 0.3 min | 5 min |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a file; `swale_dac_array.spice` is generated by `scripts/gen_dac_array.py` |
+| layout/ | the KLayout script that draws the DAC unit array |
 | benches/ | ngspice decks of the benches, with shared includes |
-| swale/ | measurement code of the command benches and posts (trim searches, INL) |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| swale/ | measurement code of the command benches and posts (trim searches, INL, node drift) |
+| signoff/ | the sign-off configurations of the pump and the drawn array, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing corners that `make crossings` runs |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review and design notes |
