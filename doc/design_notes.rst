@@ -284,12 +284,11 @@ input common mode leave its range during the ramp, and to give the input
 servo or the output CMFB a start-up clamp. It stands in signoff/pending as
 startup/mismatch_sample_1.
 
-The CI budget is missed. With the extracted array in every pump bench, the
-last clean-clone run of .ci/run took 28 min 15 s on 8 cores and 207
-CPU-minutes, against 200 (192 in the run before, with the same benches). The
-balance bench is 93 of them: each of its 20 runs finds both trims and spends
-about 15 s on every operating point of the chain with the 1368-device
-extracted array, and the pulse trains take the rest. The next steps are
-shorter trains in the trim check (one settled cycle in place of three) and
-an operating point handed from the trim search to the trains.
-
+The CI budget has little margin. With the extracted array in every pump
+bench, the last clean-clone run of .ci/run took 24 min 37 s on 8 cores and
+183 CPU-minutes against 200, and two runs beside a niced crossing run took
+192 and 207. The balance bench is about half of it: each of its 20 runs
+finds both trims and spends about 15 s on every operating point of the chain
+with the 1368-device extracted array. The next steps are shorter trains in
+the trim check (one settled cycle in place of three) and an operating point
+handed from the trim search to the trains.

@@ -212,8 +212,8 @@ of the plan's review (findings 12 to 16).
      - dac_inl steps its codes in a .dc sweep (design notes 1.19), and the
        balance bench estimates its trim from two operating points before
        its pulse trains. The crossing corners run outside CI, as make
-       crossings. The wall time is met (28 minutes), and the CPU time is
-       still 207 minutes against 200 (design notes 2).
+       crossings. The last clean run took 24.6 minutes and 183 CPU-minutes,
+       with little margin (design notes 2).
      - the CI times in the README
    * - 17
      - The startup bench with fixed-seed mismatch, run at the crossing

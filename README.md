@@ -107,12 +107,12 @@ is signed off; `SIGNOFF OPEN` means that every failing item stands in
 `.ci/run` installs what it uses and calls `make test`. It also needs KLayout
 (`klayout`) for the layout and the kit's PCells.
 
-The last clean-clone run of `.ci/run` (commit 3befdb2, the same circuits and
-benches as the results) took 28 min 15 s on 8 cores and 207 CPU-minutes (user
-time of `time bash .ci/run`), against 30 minutes and 200 CPU-minutes, so the
-CPU budget is missed by 7 minutes. The run before it (commit 7b91cfb) took
-27 min 56 s and 192 CPU-minutes. Both ran beside a niced crossing run on the
-same machine, which shares caches and memory with them. The time of each run below was read from its run folder in
+The last clean-clone run of `.ci/run` (commit f443184, with nothing else on
+the machine) took 24 min 37 s on 8 cores and 183 CPU-minutes (user time of
+`time bash .ci/run`), against 30 minutes and 200 CPU-minutes. Two earlier
+runs, each beside a niced crossing run that shared caches and memory with
+it, took 28 min and 192 and 207 CPU-minutes, so the margin is small.
+The time of each run below was read from its run folder in
 the run of commit 7b91cfb, with eight runs sharing eight cores, so it is wall
 time per run, close to its CPU time.
 
