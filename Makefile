@@ -67,11 +67,17 @@ crossings: array layout
 # ==============================================================================
 
 # dac_inl_tt.png reads the dac_inl runs of the last `make signoff`
+
+MODEL_CORNER ?= ff_hot
 plots: array layout
 	signoff sim $(CONFIG) loop_gain --corner tt
 	$(PYTHON) scripts/plot_loop_gain.py
 	$(PYTHON) scripts/plot_inl.py
 	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/swale_dac_array.gds -rd out=doc/swale_dac_array.png
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --samples 5 -j $(JOBS) --out build/model_runs
+	$(PYTHON) scripts/collect_model_runs.py build/model_runs $(MODEL_CORNER) build/model_runs/model.json \
+		--run "model bench, $(MODEL_CORNER), five mismatch samples"
+	$(PYTHON) scripts/plot_model.py build/model_runs/model.json doc
 
 # ==============================================================================
 # Generated sources

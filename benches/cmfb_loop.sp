@@ -16,7 +16,7 @@ cmfb_loop: output common-mode loop gain of the integrator
 
 vsup  vdd   0     {vdd}
 vref  vcm   0     {vdd/2}
-iota  vdd   ibo   10u
+iota  vdd   ibo   40u
 icmo  vdd   ibc   10u
 
 * ==============================================================================

@@ -24,7 +24,7 @@ vmn   vgn vcmnode 0
 ccm   vcmnode 0 208p
 
 * Bias outputs of the OTA and the output CMFB amplifier, loaded by about one VGS
-rlota ib_ota 0 82k
+rlota ib_ota 0 20.5k
 rlcmo ib_cmo 0 82k
 
 * ------------------------------------------------------------------------------

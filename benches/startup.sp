@@ -20,15 +20,15 @@ vdnin dnin 0 0
 rup   upin up 1k
 rdn   dnin dn 1k
 
-.tran 5n 40u
+.tran 20n 25u
 
 * worst common-mode error against half the supply
 .meas tran t90 when v(vdd)={0.9*vdd} rise=1
 .meas tran tlast when par('max(abs((v(outp)+v(outn))/2-v(vdd)/2), abs((v(xpump.vgp)+v(xpump.vgn))/2-v(vdd)/2))')=0.05 fall=last
-.meas tran cm_end find par('max(abs((v(outp)+v(outn))/2-v(vdd)/2), abs((v(xpump.vgp)+v(xpump.vgn))/2-v(vdd)/2))') at=40u
+.meas tran cm_end find par('max(abs((v(outp)+v(outn))/2-v(vdd)/2), abs((v(xpump.vgp)+v(xpump.vgn))/2-v(vdd)/2))') at=25u
 .meas tran settle_us param='cm_end < 0.05 ? (tlast-t90)*1e6 : 1000'
-.meas tran ocm_error_mv find par('((v(outp)+v(outn))/2-v(vdd)/2)*1e3') at=40u
-.meas tran icm_error_mv find par('((v(xpump.vgp)+v(xpump.vgn))/2-v(vdd)/2)*1e3') at=40u
-.meas tran nctl_v find v(xpump.nctl) at=40u
+.meas tran ocm_error_mv find par('((v(outp)+v(outn))/2-v(vdd)/2)*1e3') at=25u
+.meas tran icm_error_mv find par('((v(xpump.vgp)+v(xpump.vgn))/2-v(vdd)/2)*1e3') at=25u
+.meas tran nctl_v find v(xpump.nctl) at=25u
 
 .end

@@ -27,8 +27,8 @@ xp0    ps0   pgate vdd vdd sg13_hv_pmos w=24u l=6u       $ 144 um2 for matching,
 * DAC reference branch first, beside the diode, because it sets full scale
 xp1    ps1   pgate vdd vdd sg13_hv_pmos w=24u l=6u       $ matches xp0
 xpc1   ib_dac pcasc ps1 vdd sg13_hv_pmos w=20u l=1u      $ cascode, holds 10 uA over supply
-xp2    ps2   pgate vdd vdd sg13_hv_pmos w=24u l=6u       $ matches xp0
-xpc2   ib_ota pcasc ps2 vdd sg13_hv_pmos w=20u l=1u      $ matches xpc1
+xp2    ps2   pgate vdd vdd sg13_hv_pmos w=96u l=6u ng=4  $ four of xp0, 40 uA for the OTA references
+xpc2   ib_ota pcasc ps2 vdd sg13_hv_pmos w=80u l=1u ng=4 $ four of xpc1
 xp3    ps3   pgate vdd vdd sg13_hv_pmos w=24u l=6u       $ matches xp0
 xpc3   ib_cmo pcasc ps3 vdd sg13_hv_pmos w=20u l=1u      $ matches xpc1
 xp4    ps4   pgate vdd vdd sg13_hv_pmos w=24u l=6u       $ matches xp0

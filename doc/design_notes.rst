@@ -232,6 +232,42 @@ is more than a tenth of the 3 % margin, so both benches now use the real
 servo, and fs_trim refuses an operating point found through the transient
 fallback. The noise bench already had the real servo.
 
+1.21 Output common-mode loop without authority
+----------------------------------------------
+
+Mismatch sample 1 never started. After the supply ramp nctl and cmc sat at
+the supply, both OTA outputs near 3.0 V and VGP and VGN at 2.81 V, and VGP
+and VGN then drifted down at about 4 mV/us on the 0.5 uA servo trickle. The
+cause was the OTA's common-mode control. Its degenerated pair took 10 uA
+from each fold node and could move that by only 10 uA either way, while the
+top sources (460 uA at vbp) and the bottom ones (tail and output sinks at
+vbn) come from separate references of 5 um2 and 10 um2. On 40 fixed-seed
+samples of the OTA alone with its CMFB amplifier and filter (tt), the top
+to bottom mismatch needed a correction of 23 uA rms a side, and 25 of the
+40 samples railed. The loop now sets 90 uA of each 450 uA top source
+through a PMOS mirror of 4.5 from the pair's vhalf side, and the references
+have four fingers each, fed 40 uA from the bias block, which halves their
+share. On the same 40 samples the pair's share stays within 17.7 uA to
+24.7 uA of its 0 to 40 uA range and the output common mode within -31 mV to
++39 mV. The loop crossing rose from 0.9 MHz to 11 to 15 MHz with 62 to 67
+degrees of phase margin (cmfb_loop), and the extra supply current is about
+60 uA. Every mismatch sample of the startup bench now settles within 1.7 us
+at tt, ss_cold and ff_hot (eight samples each), and the project row
+startup_mismatch runs two samples at each corner. The startup transient was
+shortened from 40 us to 25 us with a 20 ns print step, which gave the same
+settling time to 1 ns and a quarter of the run time.
+
+1.22 Pin table sweep of the model bench
+---------------------------------------
+
+The model bench steps the pins through a table in one .dc sweep with the
+idac tie of note 1.19. Written as a pwl of the sweep voltage, the tie sent
+nine points in ten into gmin stepping, at about 5 s each, and the same tie
+written with floor() as in dac_inl did not. A change of the full-scale trim
+moves the DAC's reference loop and also falls back, so the trim changes only
+once, in the last row, where all four legs are on and the drain currents of
+the base and the legs are read.
+
 2. Open points
 ==============
 
@@ -269,20 +305,6 @@ are recorded here:
 The dummies act on only a small part of the edge charge, so the charge does
 not come from the switch channels. A smaller gate swing on the switches is
 the next step.
-
-Start-up under mismatch is open. The crossing run (datasheet section 7)
-simulated the startup bench with two fixed-seed mismatch samples at every
-crossing corner, and mismatch sample 1 failed at all eight of them. The same
-sample fails at tt (3.3 V, 27 C): after the supply ramp nctl and cmc sit at
-the supply (3.27 V), both OTA outputs near 3.0 V and VGP and VGN at 2.81 V,
-while REP and VCM are correct (1.648 V). Both common-mode loops are railed in
-a second stable state, so this die never starts. The nominal die and sample
-2 settle within 2.2 us at every corner. The locked startup row runs the
-nominal die only, so CI does not see it. The cause is not yet found; the
-next step is to find which amplifier's offset in sample 1 lets the OTA's
-input common mode leave its range during the ramp, and to give the input
-servo or the output CMFB a start-up clamp. It stands in signoff/pending as
-startup/mismatch_sample_1.
 
 The CI budget has little margin. With the extracted array in every pump
 bench, the last clean-clone run of .ci/run took 24 min 37 s on 8 cores and

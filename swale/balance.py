@@ -145,17 +145,19 @@ def main():
     # balance trim at code 255, 3.3 V and 27 C
     held = {trim: overlap_share(settings, trim, fstrim) for trim in (TRIM_LOW, TRIM_HIGH)}
     trim, slope = pick_trim(held[TRIM_LOW], held[TRIM_HIGH])
-    shares = {}
-    values = simulate(settings, f"check{trim}", 255, trim, fstrim, TRIM_VDD, TRIM_TEMP)
-    shares[trim] = share_pct(values["net"], 255)
+    checked = {trim: simulate(settings, f"check{trim}", 255, trim, fstrim, TRIM_VDD, TRIM_TEMP)}
+    shares = {trim: share_pct(checked[trim]["net"], 255)}
     better = refine(trim, shares[trim], slope)
     if better != trim and better not in shares:
-        values = simulate(settings, f"check{better}", 255, better, fstrim, TRIM_VDD, TRIM_TEMP)
-        shares[better] = share_pct(values["net"], 255)
+        checked[better] = simulate(settings, f"check{better}", 255, better, fstrim, TRIM_VDD, TRIM_TEMP)
+        shares[better] = share_pct(checked[better]["net"], 255)
     trim = min((trim, better), key=lambda code: abs(shares[code]))
 
-    # the corner
-    full = simulate(settings, "corner255", 255, trim, fstrim, settings["vdd"], settings["temp"])
+    # the corner; at 3.3 V and 27 C the check train of the chosen code is that run
+    if (settings["vdd"], settings["temp"]) == (TRIM_VDD, TRIM_TEMP):
+        full = checked[trim]
+    else:
+        full = simulate(settings, "corner255", 255, trim, fstrim, settings["vdd"], settings["temp"])
     low = simulate(settings, "corner8", 8, trim, fstrim, settings["vdd"], settings["temp"], single=True)
     charge8 = 8 * UNIT * WIDTH
     print(f"baltrim = {trim}")

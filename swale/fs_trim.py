@@ -36,7 +36,7 @@ cref  iref 0    1p
 * The virtual grounds sit on the filter's common-mode capacitance and the real
 * input servo drives nctl, as in the other pump benches.
 .include "{root}/benches/pump_core.inc"
-rlota  ib_ota 0 82k
+rlota  ib_ota 0 20.5k
 rlcmo  ib_cmo 0 82k
 
 vmp   vgp vcmnode 0

@@ -63,23 +63,29 @@ def settings_from(environment):
     return ngspice.signoff_settings(environment, "noise")
 
 
+def measure(settings):
+    """Operating point with KLU, then .noise from it; returns the figures of both runs."""
+    nodes = settings["folder"] / "nodes.txt"
+    point = fs_trim.run(DECK.format(name="operating point", options=".options klu", nodeset="",
+                                    control=OPERATING_POINT.format(nodes=nodes), **settings),
+                        settings["folder"], "noise_op")
+    guess = nodeset(nodes.read_text())
+    values = fs_trim.run(DECK.format(name="noise", options="", nodeset=guess, control=NOISE, **settings),
+                         settings["folder"], "noise")
+    if abs(values["f_check"] - 1e6) > 1:
+        raise ValueError(f"the spectrum point is at {values['f_check']} Hz, not 1 MHz")
+    return values | point
+
+
 def main():
     settings = settings_from(os.environ)
-    nodes = settings["folder"] / "nodes.txt"
     try:
-        point = fs_trim.run(DECK.format(name="operating point", options=".options klu", nodeset="",
-                                        control=OPERATING_POINT.format(nodes=nodes), **settings),
-                            settings["folder"], "noise_op")
-        guess = nodeset(nodes.read_text())
-        values = fs_trim.run(DECK.format(name="noise", options="", nodeset=guess, control=NOISE, **settings),
-                             settings["folder"], "noise")
+        values = measure(settings)
     except (ngspice.SimulationError, ValueError, OSError) as error:
         sys.exit(f"noise: {error}")
-    if abs(values["f_check"] - 1e6) > 1:
-        sys.exit(f"noise: the spectrum point is at {values['f_check']} Hz, not 1 MHz")
     print(f"id_pa = {values['id_pa']:.6g}")
-    print(f"vdd_v = {point['vdd_v']:.6g}")
-    print(f"nctl_v = {point['nctl_v']:.6g}")
+    print(f"vdd_v = {values['vdd_v']:.6g}")
+    print(f"nctl_v = {values['nctl_v']:.6g}")
     return 0
 
 

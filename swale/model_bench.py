@@ -1,0 +1,242 @@
+# ------------------------------------------------------------------------------
+# model_bench.py  block runs that feed the model, and its check
+# ------------------------------------------------------------------------------
+"""Fits the model to one corner and sample and compares its trimmed
+full-scale current with the transistors'.
+
+One deck steps the pump's static pins through a table in a .dc sweep, once
+at the trim condition (3.3 V, 27 C) and once at the corner: code 255, code
+255 with each bit cleared, UP and DN held on together at two balance codes,
+and last every trim leg switched on, where the drain currents of the base and
+the legs are read. The .noise run of the noise bench gives the pump noise.
+The transistors' trimmed current comes from the search of the fs_trim bench,
+run on the same sample."""
+
+import json
+import os
+import sys
+
+import numpy as np
+
+from swale import fs_trim, model, ngspice, noise
+
+TRIM_VDD, TRIM_TEMP = fs_trim.TRIM_VDD, fs_trim.TRIM_TEMP
+BALANCE_CODES = (4, 12)
+FULL = 255
+
+LEG_CURRENTS = [f"@n.xdac.xref.{device}.nsg13_hv_nmos[ids]" for device in ("xnbase", "xnt0", "xnt1", "xnt2", "xnt3")]
+
+PINS = ([f"code{bit}" for bit in range(8)] + [f"fstrim{bit}" for bit in range(4)]
+        + [f"baltrim{bit}" for bit in range(4)] + ["up", "dn"])
+
+
+# ==============================================================================
+# Table of pin states
+# ==============================================================================
+
+def table():
+    """Rows of (label, code, fstrim, baltrim, up, dn) in sweep order."""
+    rows = [("full", FULL, 8, 8, 1, 0)]
+    rows += [(f"bit{bit}", FULL - (1 << bit), 8, 8, 1, 0) for bit in range(8)]
+    rows += [(f"held{trim}", FULL, 8, trim, 1, 1) for trim in BALANCE_CODES]
+    rows += [("legs", FULL, 15, 8, 1, 0)]
+    return rows
+
+
+def pin_level(row, pin):
+    _, code, fstrim, baltrim, up, dn = row
+    if pin.startswith("code"):
+        return code >> int(pin[4:]) & 1
+    if pin.startswith("fstrim"):
+        return fstrim >> int(pin[6:]) & 1
+    if pin.startswith("baltrim"):
+        return baltrim >> int(pin[7:]) & 1
+    return {"up": up, "dn": dn}[pin]
+
+
+def nominal_current(row, iref):
+    """The DAC output that the row asks for, which sets the level of the idac tie."""
+    _, code, fstrim, _, _, _ = row
+    return model.LSB * code * (fs_trim.FIRST_RATIO + fs_trim.STEP_RATIO * fstrim) * iref / 10e-6
+
+
+def steps(rows, value):
+    """pwl points of a value over the sweep: the last row's at hold, this row's at change and free."""
+    points = []
+    for index, row in enumerate(rows):
+        before = value(rows[index - 1] if index else row)
+        points += [(3 * index, before), (3 * index + 1, value(row)), (3 * index + 2, value(row))]
+    return ", ".join(f"{x}, {y:.9g}" for x, y in points)
+
+
+# ==============================================================================
+# Deck
+# ==============================================================================
+
+RULE = "* " + "-" * 78
+
+DECK = """model bench  pin table through the pump sources
+.include "{header}"
+.include "{netlist}"
+.include "{root}/circuits/swale_dac.spice"
+.options klu
+
+{rule}
+* Supply and reference
+{rule}
+vsup  vdd  0    {{vdd}}
+iiref vdd  iref {{iref}}
+cref  iref 0    1p
+
+{rule}
+* Pump stage
+{rule}
+.include "{root}/benches/pump_core.inc"
+rlota  ib_ota 0 20.5k
+rlcmo  ib_cmo 0 82k
+
+vmp   vgp vcmnode 0
+vmn   vgn vcmnode 0
+ccm   vcmnode 0 208p
+
+{rule}
+* Pins from the table, through 1 kohm
+{rule}
+vstep step 0 0
+{pins}
+
+{rule}
+* Tie of idac at hold and change
+{rule}
+* As in dac_inl, idac is held through 1 milliohm to a replica steer's level
+* while switches flip, and the free point of each row is the one measured.
+* The tie must be a flat function of v(step): written as a pwl it sent every
+* point into gmin stepping.
+.func step_phase(n) {{n - 3*floor((n + 0.5)/3)}}
+btie  idac 0 i=1e3*(step_phase(v(step)) < 1.5)*v(idac, idacr)
+brep  idacr 0 i=pwl(v(step), {replica})
+irib  vdd   ibr {{iref}}
+vrvg  vgr   0   {{vdd/2}}
+xrep_steer idacr vdd 0 0 0 0 vdd vgr vgr vgr vgr ibr vdd 0 swale_steer
+
+* Each trim step moves the reference loop of the DAC and sends the sweep into
+* gmin stepping for several seconds, so the trim changes once, in the last row.
+.save all {legs}
+
+.control
+option temp={trim_temp}
+alter vsup dc={trim_vdd}
+dc vstep 0 {last} 1
+let id = (i(vmp) - i(vmn))/2
+wrdata {trim_file} id {legs}
+option temp={temp}
+alter vsup dc={vdd}
+dc vstep 0 {last} 1
+let id = (i(vmp) - i(vmn))/2
+wrdata {corner_file} id {legs}
+let rows = {rows}
+print rows
+.endc
+.end
+"""
+
+
+def deck(settings, rows):
+    pins = []
+    for pin in PINS:
+        levels = steps(rows, lambda row, pin=pin: pin_level(row, pin))
+        pins.append(f"b{pin} {pin}s 0 v=v(vdd)*pwl(v(step), {levels})")
+        pins.append(f"r{pin} {pin}s {pin} 1k")
+    return DECK.format(
+        rule=RULE, header=settings["header"], netlist=settings["netlist"], root=settings["root"],
+        pins="\n".join(pins), replica=steps(rows, lambda row: nominal_current(row, settings["iref"])),
+        trim_temp=TRIM_TEMP, trim_vdd=TRIM_VDD, temp=settings["temp"], vdd=settings["vdd"],
+        last=3 * len(rows) - 1, rows=len(rows), trim_file="trim.txt", corner_file="corner.txt",
+        legs=" ".join(LEG_CURRENTS))
+
+
+# ==============================================================================
+# Reading the sweeps
+# ==============================================================================
+
+def read_sweep(path, rows):
+    """{label: current} at the free point of every row, from a wrdata file of one vector."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ngspice.SimulationError(f"{path}: {error}") from error
+    points = 3 * len(rows)
+    columns = 2 * (1 + len(LEG_CURRENTS))
+    if data.shape != (points, columns):
+        raise ngspice.SimulationError(f"{path} holds {data.shape} values, not {points} rows of {columns}")
+    if not np.allclose(data[:, 0], np.arange(points)) or not np.all(np.isfinite(data)):
+        raise ngspice.SimulationError(f"{path} is not the sweep of the table")
+    free = data[2::3, 1::2]
+    return {row[0]: free[index] for index, row in enumerate(rows)}
+
+
+def block_figures(currents):
+    """Bit currents, trim base and legs, and the held net shares of one sweep."""
+    full = currents["full"][0]
+    bits = [float(full - currents[f"bit{bit}"][0]) for bit in range(8)]
+    base, *legs = (float(value) for value in currents["legs"][1:])
+    nets = tuple(float(100 * currents[f"held{trim}"][0] / (FULL * model.LSB)) for trim in BALANCE_CODES)
+    return {"full": float(full), "bits": bits, "base": base, "legs": legs, "nets": nets}
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+def settings_from(environment):
+    corner = ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_IREF")
+    settings = ngspice.signoff_settings(environment, "model", corner)
+    settings.update(vdd=float(environment["SIGNOFF_VDD"]), temp=float(environment["SIGNOFF_TEMP"]),
+                    iref=float(environment["SIGNOFF_IREF"]))
+    return settings
+
+
+def main():
+    settings = settings_from(os.environ)
+    folder = settings["folder"]
+    rows = table()
+    try:
+        fs_trim.run(deck(settings, rows), folder, "sweep")
+        trim = block_figures(read_sweep(folder / "trim.txt", rows))
+        corner = block_figures(read_sweep(folder / "corner.txt", rows))
+        density = noise.measure(settings)["id_pa"] * 1e-12
+        parameters = model.Parameters(
+            bits_trim=trim["bits"], bits_corner=corner["bits"],
+            base_trim=trim["base"], legs_trim=trim["legs"],
+            base_corner=corner["base"], legs_corner=corner["legs"],
+            balance_codes=BALANCE_CODES, balance_nets=trim["nets"], noise_density=density)
+        result = model.fit(parameters)
+        transistors = fs_trim.trim_and_measure(settings)
+    except (ngspice.SimulationError, ValueError, OSError, KeyError) as error:
+        sys.exit(f"model: {error}")
+
+    record = {"bits_trim": trim["bits"], "bits_corner": corner["bits"],
+              "base_trim": trim["base"], "legs_trim": trim["legs"],
+              "base_corner": corner["base"], "legs_corner": corner["legs"],
+              "balance_nets": list(trim["nets"]), "noise_density": density}
+    (folder / "model_parameters.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    error_trimmed = result["error_trimmed_pct"]
+    print(f"fstrim_model = {result['fstrim']}")
+    print(f"fstrim_transistors = {transistors['fstrim']}")
+    print(f"fs_model_ua = {result['full_scale'] * 1e6:.6g}")
+    print(f"fs_transistors_ua = {transistors['ifs_ua']:.6g}")
+    print(f"fs_error_pct = {100 * (result['full_scale'] * 1e6 / transistors['ifs_ua'] - 1):.6g}")
+    print(f"fs_untrimmed_error_pct = {result['error_untrimmed_pct'][-1]:.6g}")
+    print(f"trimmed_error_max_pct = {np.max(np.abs(error_trimmed)):.6g}")
+    print(f"inl_lsb = {result['inl_lsb']:.6g}")
+    print(f"baltrim_model = {result['baltrim']}")
+    print(f"balance_residual_pct = {result['balance_residual_pct']:.6g}")
+    print(f"phase_noise_n8_dbc = {result['phase_noise_dbc'][0]:.6g}")
+    print(f"phase_noise_n255_dbc = {result['phase_noise_dbc'][-1]:.6g}")
+    print(f"spur_dbc = {result['spur_dbc']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
