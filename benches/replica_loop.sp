@@ -67,6 +67,11 @@ imis   0     rep   dc 0
 * transient from its operating point, and the post compares every node.
 .option klu
 
+* Without this, Newton misses the operating point at tt and the transient
+* fallback stops on a time step too small. rep and vcm alone are set, because
+* nodesets on nodes joined only by rppd stop ngspice under KLU.
+.nodeset v(rep)={vdd/2} v(vcm)={vdd/2}
+
 .control
 set noaskquit
 

@@ -20,7 +20,7 @@ vdnin dnin 0 0
 rup   upin up 1k
 rdn   dnin dn 1k
 
-.tran 20n 25u
+.tran 20n 25u 0 100n
 
 * worst common-mode error against half the supply
 .meas tran t90 when v(vdd)={0.9*vdd} rise=1

@@ -196,7 +196,12 @@ at ss_cold. Nodesets under KLU stop ngspice on nodes joined only by rppd
 every operating point with a 5 us transient from it and compares every node
 (swale/settle.py). The largest drift is a few pV at every corner, so the
 operating points are settled, and replica_op_settled bounds the drift at
-100 uV.
+100 uV. After the OTA's bias change of note 1.21 the transient fallback at tt
+itself stopped with a time step too small, because the bias block's Newton
+path had moved. A nodeset of rep and vcm at half the supply now takes every
+case at ss_cold and ff_hot and the nominal case at tt straight to the
+operating point (7 s against 72 s for the failure). The sink and source cases
+at tt still pass through the fallback.
 
 1.19 DC code sweep of the DAC
 -----------------------------
@@ -306,11 +311,15 @@ The dummies act on only a small part of the edge charge, so the charge does
 not come from the switch channels. A smaller gate swing on the switches is
 the next step.
 
-The CI budget has little margin. With the extracted array in every pump
-bench, the last clean-clone run of .ci/run took 24 min 37 s on 8 cores and
-183 CPU-minutes against 200, and two runs beside a niced crossing run took
-192 and 207. The balance bench is about half of it: each of its 20 runs
-finds both trims and spends about 15 s on every operating point of the chain
-with the 1368-device extracted array. The next steps are shorter trains in
-the trim check (one settled cycle in place of three) and an operating point
-handed from the trim search to the trains.
+The CI budget has little margin. The first clean-clone run with the model,
+the logic and the startup samples took 29 min 21 s on 8 cores and 212
+CPU-minutes, over the 200 allowed. Four changes took it back. loop_gain's
+transients got a 4 ns largest step (the default was the 1 ns print step),
+which moved transfer_typical by 0.001 points and saved about 40 % of the
+bench. The startup transient got a 100 ns largest step, which moved
+settle_us by 5 ns and saved 30 %. The full-scale search skips a candidate
+equal to the nominal code it has already simulated, which left every
+fs_trim figure unchanged. The balance bench reuses its check train as the
+corner train at 3.3 V and 27 C. A 1 ns largest step in the balance trains
+saved only about 5 % and moved pulse8_abs_up by up to 0.05 points, so it was
+not kept.

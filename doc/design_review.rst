@@ -222,7 +222,65 @@ of the plan's review (findings 12 to 16).
        tt), so that die never starts. The nominal die and sample 2 start
        within 2.2 us.
      - serious
-     - None yet. The cause is open and listed in signoff/pending
-       (design notes 2).
-     - make crossings; startup with --samples 2 at tt
+     - The OTA's common-mode loop could move each fold node by only 10 uA
+       against a top-to-bottom mismatch of 23 uA rms. It now sets 90 uA of
+       each top source through a PMOS mirror, and the OTA references have
+       four fingers each (design notes 1.21, finding 18).
+     - startup (startup_mismatch, two samples at each corner), cmfb_loop
+
+4. Review of the common-mode change, the logic and the model
+============================================================
+
+The change to the OTA's common-mode loop alters the architecture of a
+feedback loop, so it was reviewed as the plan was, together with the RTL of
+swale_ctrl and the model bench. The cases worked through were the OTA alone
+with its CMFB amplifier and filter on 40 fixed-seed mismatch samples at tt,
+the common-mode loop gain at the three corners, the logic's sequences around
+a pump pulse, and the CPU time of the new benches. The table continues the
+numbering above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Repair
+     - Covering run
+   * - 18
+     - The common-mode pair of the OTA took 10 uA from each fold node and
+       could move that by 10 uA either way. On 40 samples the top-to-bottom
+       mismatch needed 23 uA rms a side, and 25 of the 40 samples railed.
+     - serious
+     - 90 uA of each 450 uA top source now comes from a PMOS mirror of 4.5
+       driven by the pair. On the same samples the pair uses 17.7 uA to
+       24.7 uA of its 0 to 40 uA range. The loop crossing rose to 11 to
+       15 MHz with 62 to 67 degrees (design notes 1.21).
+     - cmfb_loop (cmfb_stability), startup (startup_mismatch)
+   * - 19
+     - A code loaded on the reference clock's rising edge would switch the
+       DAC at the start of a pump pulse, because a pulse starts at that
+       edge.
+     - serious
+     - The output register loads on the falling edge and only while the
+       synchronised UP and DN are both low (section 9 of the datasheet).
+     - ctrl_bench (logic_bench), ctrl_flow (four slack rows)
+   * - 20
+     - UP and DN reach the logic asynchronously, so a direct use would
+       sample them with no resolution time.
+     - moderate
+     - Two-stage synchroniser on the falling edge. A pulse longer than half
+       a period can still meet one code change in its first two periods,
+       which the datasheet states.
+     - ctrl_bench (logic_bench)
+   * - 21
+     - The model bench's first pin table stepped the full-scale trim through
+       all 16 codes in a .dc sweep and took over 7 minutes a corner, because
+       each trim step and a pwl-written tie fall back to gmin stepping.
+     - moderate
+     - The trim changes once, with all legs on, where the leg currents are
+       read, and the tie is written with floor() (design notes 1.22). A run
+       takes about 3 minutes.
+     - model (model_fs)
 

@@ -91,19 +91,22 @@ let idac_drop_trim_v = $best_drop
 print fstrim ifs_trim_ua idac_drop_trim_v
 """
 
+# The nominal code is already simulated, so a candidate equal to it is skipped.
 CANDIDATE = """\
 let candidate = $guess + {offset}
 set candidate = "$&candidate"
-{bits}
-op
-let ifs = {current}
-let miss = abs(ifs - {target})
-let drop = v(vdd) - v(idac)
-if miss < $best_miss
-  set best = $candidate
-  set best_miss = "$&miss"
-  set best_ifs = "$&ifs"
-  set best_drop = "$&drop"
+if candidate <> {nominal}
+  {bits}
+  op
+  let ifs = {current}
+  let miss = abs(ifs - {target})
+  let drop = v(vdd) - v(idac)
+  if miss < $best_miss
+    set best = $candidate
+    set best_miss = "$&miss"
+    set best_ifs = "$&ifs"
+    set best_drop = "$&drop"
+  end
 end
 """
 
@@ -165,8 +168,8 @@ def deck(settings, control):
 
 def search_text(current=PUMP_CURRENT):
     """Control lines of the search at 3.3 V and 27 C; current is the expression of the full-scale current."""
-    candidates = [CANDIDATE.format(offset=offset, target=TARGET, current=current,
-                                   bits=hold_bits("$candidate", TRIM_VDD))
+    candidates = [CANDIDATE.format(offset=offset, target=TARGET, current=current, nominal=NOMINAL,
+                                   bits=hold_bits("$candidate", TRIM_VDD).replace("\n", "\n  "))
                   for offset in (-1, 0, 1)]
     return SEARCH.format(trim_temp=TRIM_TEMP, trim_vdd=TRIM_VDD, nominal_bits=hold_bits(NOMINAL, TRIM_VDD),
                          first_ratio=FIRST_RATIO, step_ratio=STEP_RATIO, nominal=NOMINAL, target=TARGET,
