@@ -76,7 +76,7 @@ plots: array layout
 	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/swale_dac_array.gds -rd out=doc/swale_dac_array.png
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --samples 5 -j $(JOBS) --out build/model_runs
 	$(PYTHON) scripts/collect_model_runs.py build/model_runs $(MODEL_CORNER) build/model_runs/model.json \
-		--run "model bench, $(MODEL_CORNER), five mismatch samples"
+		--run "model bench, $(MODEL_CORNER), 5 samples"
 	$(PYTHON) scripts/plot_model.py build/model_runs/model.json doc
 
 # ==============================================================================

@@ -322,4 +322,6 @@ equal to the nominal code it has already simulated, which left every
 fs_trim figure unchanged. The balance bench reuses its check train as the
 corner train at 3.3 V and 27 C. A 1 ns largest step in the balance trains
 saved only about 5 % and moved pulse8_abs_up by up to 0.05 points, so it was
-not kept.
+not kept. The next clean-clone run (commit 400cf9c) took 26 min 56 s and 195
+CPU-minutes, inside both limits by a small margin. The balance bench is still
+two fifths of it.

@@ -18,7 +18,14 @@ The DAC unit array, with the eight units of the reference leg that sets its
 bias, is drawn common-centroid in KLayout from the kit's PCells, and every
 pump bench simulates it from its extracted netlist.
 
+swale_ctrl, in SystemVerilog on the kit's 1.2 V cells, registers the code and
+both trims in the reference clock domain, clamps codes below 8 to 8 and
+applies a new code only between pump pulses. A Python model fitted to block
+runs at each corner gives the trim codes, the current error at every code,
+the in-band phase noise against N and the fractional spur.
+
 ```
+ core: code_in, fstrim_in, baltrim_in --> swale_ctrl (1.2 V, ref clock; up, dn) --> level shifters --> static pins
  iref --> swale_bias --> bias currents, VCM = VDD/2
              |
              v                                     +-- swale_lf: R1 C1 C2 outn->vgp, outp->vgn; C3 vgp-vgn --+
@@ -31,14 +38,16 @@ pump bench simulates it from its extracted netlist.
 ## Results
 
 The figures below come from one clean-clone run of `.ci/run` (commit
-7b91cfb), repeated unchanged at commit 3befdb2, which runs `signoff run` on signoff/swale_dac_array.toml and on
+400cf9c), which runs `signoff run` on signoff/swale_dac_array.toml and on
 signoff/swale_pump.toml. Every pump bench simulates the drawn DAC unit array
 from its extracted netlist (capacitance only) and the other blocks from their
 schematics. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and
 ff_hot (ff, 3.6 V, 85 C), with fixed-seed mismatch samples where a row has
-them, and the worst value over corners and samples is given. The drawn array
-was signed off (SIGNOFF PASS). The pump ended SIGNOFF OPEN on its rows: every
-failing row stands in signoff/pending. No figure comes from the model yet.
+them, and the worst value over corners and samples is given. model_fs
+compares the model (swale/model.py) with the transistors; the logic rows come
+from Icarus and from the stock OpenROAD flow. The drawn array was signed off
+(SIGNOFF PASS). The pump ended SIGNOFF OPEN: its one failing row,
+pulse8_abs_dn, stands in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -49,20 +58,23 @@ failing row stands in signoff/pending. No figure comes from the model yet.
 | balance_8, net charge per cycle at code 8 | 3 % | 1.27 % | ss_cold, 5 samples a corner | met |
 | pulse_up_8 / pulse_dn_8, 5 ns pulse against the DC code-8 current | +-5 % | +2.77 % / +2.77 % | ff_hot | met |
 | ota_phase_margin, OTA in its integrator loop | 60 deg | 85.7 deg | ss_cold | met |
-| ota_dc_gain | 60 dB | 69.4 dB | ss_cold | met |
+| ota_dc_gain | 60 dB | 69.6 dB | ss_cold | met |
 | noise, i_d at 1 MHz, code 255, both switches on (.noise estimate) | 15 pA/rtHz | 4.34 pA/rtHz | ff_hot | met |
-| power, whole circuit at code 255 | 11 mW | 8.75 mW | tt | met |
-| transfer_typical, whole circuit, 8 UP pulses at code 128 | +-5 % | -1.50 % | tt | met |
-| gain_flatness, codes 32 to 255 | 3 % | 0.87 % | ff_hot | met |
-| ota_stability, cmfb_stability, servo_stability, replica_stability | 45 deg | 84.2, 76.2, 74.7, 78.9 deg | ff_hot | met |
-| startup, common modes within 50 mV after the supply ramp (nominal die) | 20 us | 1.82 us | ff_hot | met |
-| model_fs, model against transistors | +-2 % | | | not built (pending) |
-| logic_bench, logic_reset, logic slack and routing (seven rows) | | | | not built (pending) |
+| power, whole circuit at code 255 | 11 mW | 8.95 mW | tt | met |
+| model_fs, model against transistors, trimmed full scale | +-2 % | +0.034 % | ss_cold | met |
+| transfer_typical, whole circuit, 8 UP pulses at code 128 | +-5 % | -1.34 % | tt | met |
+| gain_flatness, codes 32 to 255 | 3 % | 0.67 % | ff_hot | met |
+| ota_stability, cmfb_stability, servo_stability, replica_stability | 45 deg | 84.3, 62.1, 74.7, 78.9 deg | ff_hot | met |
+| startup, common modes within 50 mV after the supply ramp (nominal die) | 20 us | 1.57 us | ss_cold | met |
+| logic_bench / logic_reset, failures and unknown outputs in Icarus | 0 / 0 | 0 / 0 | | met |
+| logic_setup_slow / logic_hold_slow, 5 % derate | 0 ns | 2.04 / 0.37 ns | slow | met |
+| logic_setup_fast / logic_hold_fast, 5 % derate | 0 ns | 2.55 / 0.095 ns | fast | met |
+| logic_route, violations after detailed routing | 0 | 0 | | met |
 | noise_stretch (stretch) | 10 pA/rtHz | 4.34 pA/rtHz | ff_hot | met |
-| output_cm_stretch (stretch) | +-30 mV | +23.1 mV | ff_hot | met |
+| output_cm_stretch (stretch) | +-30 mV | +10.3 mV | ff_hot | met |
 
-The project adds rows of its own, from the design review. They are listed in
-the table below.
+The project adds rows of its own, from the design reviews. They are listed
+in the table below.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -71,22 +83,19 @@ the table below.
 | pulse8_abs_up, code-8 pulse after trim against 10 uA x 5 ns | +-5 % | +4.80 % | ff_hot, 5 samples a corner | met |
 | pulse8_abs_dn | +-5 % | +5.09 % | ff_hot sample 4 | missed (pending) |
 | servo_margin_8, nctl against rep at code 8 | 100 mV | 75.0 mV | ss_cold, 5 samples a corner | met |
-| windup_recovery_8, 20 us of UP at code 8, then DN | 30 us | 18.5 us | tt | met |
+| windup_recovery_8, 20 us of UP at code 8, then DN | 30 us | 18.6 us | ff_hot | met |
 | rep_offset_255, REP against VCM in a 10 MHz train at code 255 | 10 mV | 0.19 mV | ss_cold | met |
 | replica_op_settled, node drift after each replica_loop operating point | 100 uV | 10 uV | tt | met |
+| startup_mismatch, start-up of two mismatch samples a corner | 20 us | 1.61 us | ss_cold sample 2 | met |
 
-Both planted faults are caught in the run of commit 3befdb2: the swapped
-steering gates by pulse_up_8, and a switch gate of one bit-5 unit drawn onto
-the b6 line by LVS of the array. (At commit 7b91cfb the steering patch no
-longer applied to the resized dummies; tests/test_faults.py now checks that
-every patch applies.)
+Four planted faults are caught in that run: the swapped steering gates by
+pulse_up_8, a switch gate of one bit-5 unit drawn onto the b6 line by LVS of
+the array, the base leg of the full-scale trim drawn 36 um wide in place of
+46 um by fs_trimmed_dac (the model then reads fstrim 15 and an untrimmed
+error near -20 %), and the logic's clamp at 7 by logic_bench.
 
-Three findings stand open in signoff/pending beside pulse8_abs_dn. In the
-startup bench with fixed-seed mismatch, sample 1 never starts, at tt and at
-all eight crossing corners (both common-mode loops rail); the locked startup
-row runs the nominal die only. At sf, 3.0 V, -40 C the replica_loop bench
-finds no operating point for its mismatch samples. Still to build are the
-model, the control logic and the model's and the logic's faults.
+pulse8_abs_dn misses by 0.09 points in one ff_hot sample after four recorded
+attempts (design notes 2).
 
 ## Set-up and use
 
@@ -101,33 +110,36 @@ is signed off; `SIGNOFF OPEN` means that every failing item stands in
 | `make setup run` | installs the Python packages, draws the DAC unit array and simulates the whole circuit at typical (the loop_gain bench at tt) |
 | `make setup test` | installs the Python packages, runs the pytest tests, draws the array, then `signoff run` on signoff/swale_dac_array.toml and signoff/swale_pump.toml |
 | `make layout` | draws the DAC unit array into build/layout/swale_dac_array.gds with KLayout |
-| `make crossings` | runs the shortest benches at the crossing corners outside CI (datasheet section 7); over an hour on 4 cores |
-| `make plots` | redraws the datasheet plots (loop_gain at tt, the INL of the last sign-off run, and the layout) |
+| `make crossings` | runs the shortest benches at the crossing corners outside CI (datasheet section 8); over an hour on 4 cores |
+| `make plots` | redraws the datasheet plots (loop_gain at tt, the INL of the last sign-off run, the layout, and the model's plots from five samples at ff_hot) |
 
 `.ci/run` installs what it uses and calls `make test`. It also needs KLayout
-(`klayout`) for the layout and the kit's PCells.
+(`klayout`) for the layout and the kit's PCells, Icarus Verilog (`iverilog`,
+`vvp`) for the logic's testbenches, and Yosys and OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow.
 
-The last clean-clone run of `.ci/run` (commit f443184, with nothing else on
-the machine) took 24 min 37 s on 8 cores and 183 CPU-minutes (user time of
-`time bash .ci/run`), against 30 minutes and 200 CPU-minutes. Two earlier
-runs, each beside a niced crossing run that shared caches and memory with
-it, took 28 min and 192 and 207 CPU-minutes, so the margin is small.
-The time of each run below was read from its run folder in
-the run of commit 7b91cfb, with eight runs sharing eight cores, so it is wall
-time per run, close to its CPU time.
+The last clean-clone run of `.ci/run` (commit 400cf9c, with an empty HOME and
+nothing else on the machine) took 26 min 56 s on 8 cores and 195
+CPU-minutes (user time of `time bash .ci/run`), against 30 minutes and 200
+CPU-minutes, so the margin is small (design notes 2). On a machine with two
+cores it would take about 100 minutes. The time of each run below was read
+from its run folder in that run, with eight runs sharing eight cores, so it
+is wall time per run, close to its CPU time.
 
 | Bench | Runs | Time per run | Total |
 |---|---|---|---|
-| balance | 20 | 4.1 to 5.5 min | 93 min |
-| fs_trim | 20 | 1.0 to 2.1 min | 33 min |
-| dac_inl | 10 | 1.9 to 2.9 min | 23 min |
-| loop_gain | 3 | 6.7 to 6.9 min | 20 min |
-| startup | 3 | 3.4 to 3.5 min | 10 min |
-| replica_loop | 3 | 1.5 to 6.5 min | 10 min |
-| windup | 3 | 1.9 to 2.2 min | 6 min |
-| rep_train, pulse8, power | 3, 3, 1 | about 1 min | 7 min |
-| ota_loop, servo_loop, noise, cmfb_loop | 3 each | under 0.5 min | 3 min |
-| dac_fs (array configuration) | 15 | about 0.3 min | 5 min |
+| balance | 20 | 2.9 to 4.7 min | 74 min |
+| fs_trim | 20 | 0.8 to 1.5 min | 22 min |
+| dac_inl | 10 | 1.9 to 2.7 min | 22 min |
+| loop_gain | 3 | 5.3 to 5.4 min | 16 min |
+| model | 3 | 2.9 to 5.3 min | 12 min |
+| replica_loop | 3 | 1.5 to 6.2 min | 9 min |
+| windup | 3 | 2.0 to 2.3 min | 7 min |
+| startup (nominal and two samples a corner) | 9 | 0.4 to 0.7 min | 5 min |
+| rep_train, pulse8, power | 3, 3, 1 | about 1 min | 8 min |
+| ota_loop, servo_loop, noise, cmfb_loop | 3 each | under 0.6 min | 4 min |
+| ctrl_flow, ctrl_bench | 1 each | 0.7 min, under 1 s | 1 min |
+| dac_fs (array configuration) | 15 | about 0.5 min | 8 min |
 
 ## Layout of the repository
 
@@ -136,8 +148,11 @@ time per run, close to its CPU time.
 | circuits/ | one hand-written SPICE subcircuit a file; `swale_dac_array.spice` is generated by `scripts/gen_dac_array.py` |
 | layout/ | the KLayout script that draws the DAC unit array |
 | benches/ | ngspice decks of the benches, with shared includes |
-| swale/ | measurement code of the command benches and posts (trim searches, INL, node drift) |
+| swale/ | the model (model.py) and the measurement code of the command benches and posts (trim searches, INL, node drift, model bench, logic bench and flow) |
 | signoff/ | the sign-off configurations of the pump and the drawn array, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners that `make crossings` runs |
+| rtl/ | swale_ctrl, the control logic in SystemVerilog |
+| tb/ | the Icarus testbenches of swale_ctrl |
+| flow/ | the OpenROAD flow settings and constraints of swale_ctrl |
 | tests/ | pytest tests, their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review and design notes |
