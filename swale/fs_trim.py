@@ -22,16 +22,17 @@ RULE = "* " + "-" * 78
 # Deck
 # ==============================================================================
 
-BENCH = """\
+# Shared with the model bench, whose supply follows the corner
+PUMP_STAGE = """\
 {rule}
 * Supply and reference
 {rule}
-vsup  vdd  0    {trim_vdd}
+vsup  vdd  0    {supply}
 iiref vdd  iref {{iref}}
 cref  iref 0    1p
 
 {rule}
-* Pump stage at code 255
+* Pump stage
 {rule}
 * The virtual grounds sit on the filter's common-mode capacitance and the real
 * input servo drives nctl, as in the other pump benches.
@@ -42,7 +43,10 @@ rlcmo  ib_cmo 0 82k
 vmp   vgp vcmnode 0
 vmn   vgn vcmnode 0
 ccm   vcmnode 0 208p
+"""
 
+BENCH = """\
+{pump_stage}
 {rule}
 * Static pins through 1 kohm
 {rule}
@@ -148,7 +152,8 @@ def hold_bits(code, vdd):
 
 
 def deck(settings, control):
-    bench = BENCH.format(rule=RULE, root=settings["root"], trim_vdd=TRIM_VDD, code_pins=code_pins(),
+    pump_stage = PUMP_STAGE.format(rule=RULE, root=settings["root"], supply=TRIM_VDD)
+    bench = BENCH.format(rule=RULE, pump_stage=pump_stage, trim_vdd=TRIM_VDD, code_pins=code_pins(),
                          trim_bits=trim_bits())
     return "\n".join([
         "fs_trim  full-scale trim of the DAC through the pump sources",

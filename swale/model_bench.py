@@ -81,24 +81,7 @@ DECK = """model bench  pin table through the pump sources
 .include "{root}/circuits/swale_dac.spice"
 .options klu
 
-{rule}
-* Supply and reference
-{rule}
-vsup  vdd  0    {{vdd}}
-iiref vdd  iref {{iref}}
-cref  iref 0    1p
-
-{rule}
-* Pump stage
-{rule}
-.include "{root}/benches/pump_core.inc"
-rlota  ib_ota 0 20.5k
-rlcmo  ib_cmo 0 82k
-
-vmp   vgp vcmnode 0
-vmn   vgn vcmnode 0
-ccm   vcmnode 0 208p
-
+{pump_stage}
 {rule}
 * Pins from the table, through 1 kohm
 {rule}
@@ -149,6 +132,7 @@ def deck(settings, rows):
         pins.append(f"r{pin} {pin}s {pin} 1k")
     return DECK.format(
         rule=RULE, header=settings["header"], netlist=settings["netlist"], root=settings["root"],
+        pump_stage=fs_trim.PUMP_STAGE.format(rule=RULE, root=settings["root"], supply="{vdd}"),
         pins="\n".join(pins), replica=steps(rows, lambda row: nominal_current(row, settings["iref"])),
         trim_temp=TRIM_TEMP, trim_vdd=TRIM_VDD, temp=settings["temp"], vdd=settings["vdd"],
         last=3 * len(rows) - 1, rows=len(rows), trim_file="trim.txt", corner_file="corner.txt",
