@@ -25,7 +25,7 @@ rdn   dnin dn 1k
 
 alterparam code = 32
 reset
-tran 1n 800n 0 4n
+tran 1n 800n 0 10n
 let vod = v(outp) - v(outn)
 meas tran vod0 avg vod from=50n to=90n
 meas tran vod1 avg vod from=750n to=800n
@@ -34,7 +34,7 @@ set charge32 = $&charge
 
 alterparam code = 64
 reset
-tran 1n 800n 0 4n
+tran 1n 800n 0 10n
 let vod = v(outp) - v(outn)
 meas tran vod0 avg vod from=50n to=90n
 meas tran vod1 avg vod from=750n to=800n
@@ -43,7 +43,7 @@ set charge64 = $&charge
 
 alterparam code = 128
 reset
-tran 1n 800n 0 4n
+tran 1n 800n 0 10n
 let vod = v(outp) - v(outn)
 meas tran vod0 avg vod from=50n to=90n
 meas tran vod1 avg vod from=750n to=800n
@@ -52,7 +52,7 @@ set charge128 = $&charge
 
 alterparam code = 255
 reset
-tran 1n 800n 0 4n
+tran 1n 800n 0 10n
 let vod = v(outp) - v(outn)
 let vgp = v(xpump.vgp)
 let vgn = v(xpump.vgn)

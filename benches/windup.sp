@@ -24,7 +24,7 @@ rdn   dnin dn 1k
 * recovery: from the start of DN until the output differential crosses zero
 alterparam code = 255
 reset
-tran 50n 24u
+tran 50n 24u 0 200n
 let vod = v(outp) - v(outn)
 meas tran vod_max max vod from=20u to=21.5u
 meas tran tzero when vod=0 fall=1 from=21.5u
@@ -34,7 +34,7 @@ set v255 = $&vod_max
 
 alterparam code = 8
 reset
-tran 50n 60u
+tran 50n 60u 0 200n
 let vod = v(outp) - v(outn)
 meas tran vod_max max vod from=20u to=21.5u
 meas tran tzero when vod=0 fall=1 from=21.5u

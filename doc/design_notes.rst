@@ -323,5 +323,13 @@ fs_trim figure unchanged. The balance bench reuses its check train as the
 corner train at 3.3 V and 27 C. A 1 ns largest step in the balance trains
 saved only about 5 % and moved pulse8_abs_up by up to 0.05 points, so it was
 not kept. The next clean-clone run (commit 400cf9c) took 26 min 56 s and 195
-CPU-minutes, inside both limits by a small margin. The balance bench is still
-two fifths of it.
+CPU-minutes, but a run of the same benches an hour later (commit 55595b9,
+which changed only deck comments) took 30 min 38 s and 222 CPU-minutes,
+every bench 10 % to 50 % slower on the shared host. Three more changes
+followed. loop_gain's largest step went to 10 ns, which moved
+transfer_typical by 0.003 points and gain_flatness by 0.002 points. The
+windup transients got a 200 ns largest step, which left both recovery times
+unchanged to 1 ns and halved the bench. The planted trim fault of the array
+configuration now reruns a project row on the nominal die at tt
+(fs_trimmed_dac_nominal) in place of the fifteen runs of fs_trimmed_dac. The
+balance bench is still two fifths of CI.
