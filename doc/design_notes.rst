@@ -332,4 +332,7 @@ windup transients got a 200 ns largest step, which left both recovery times
 unchanged to 1 ns and halved the bench. The planted trim fault of the array
 configuration now reruns a project row on the nominal die at tt
 (fs_trimmed_dac_nominal) in place of the fifteen runs of fs_trimmed_dac. The
-balance bench is still two fifths of CI.
+clean-clone run of commit 842b57d then took 25 min 33 s and 190
+CPU-minutes, with every figure unchanged at the precision of the datasheet.
+The balance bench is still two fifths of CI, and the host's spread alone is
+larger than the margin.

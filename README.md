@@ -38,7 +38,7 @@ the in-band phase noise against N and the fractional spur.
 ## Results
 
 The figures below come from one clean-clone run of `.ci/run` (commit
-400cf9c), which runs `signoff run` on signoff/swale_dac_array.toml and on
+842b57d), which runs `signoff run` on signoff/swale_dac_array.toml and on
 signoff/swale_pump.toml. Every pump bench simulates the drawn DAC unit array
 from its extracted netlist (capacitance only) and the other blocks from their
 schematics. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and
@@ -87,11 +87,12 @@ in the table below.
 | rep_offset_255, REP against VCM in a 10 MHz train at code 255 | 10 mV | 0.19 mV | ss_cold | met |
 | replica_op_settled, node drift after each replica_loop operating point | 100 uV | 10 uV | tt | met |
 | startup_mismatch, start-up of two mismatch samples a corner | 20 us | 1.61 us | ss_cold sample 2 | met |
+| fs_trimmed_dac_nominal, DAC alone, nominal die (array configuration) | +-3 % | -0.32 % | tt | met |
 
 Four planted faults are caught in that run: the swapped steering gates by
 pulse_up_8, a switch gate of one bit-5 unit drawn onto the b6 line by LVS of
 the array, the base leg of the full-scale trim drawn 36 um wide in place of
-46 um by fs_trimmed_dac (the model then reads fstrim 15 and an untrimmed
+46 um by fs_trimmed_dac_nominal (the model then reads fstrim 15 and an untrimmed
 error near -20 %), and the logic's clamp at 7 by logic_bench.
 
 pulse8_abs_dn misses by 0.09 points in one ff_hot sample after four recorded
@@ -118,28 +119,30 @@ is signed off; `SIGNOFF OPEN` means that every failing item stands in
 `vvp`) for the logic's testbenches, and Yosys and OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow.
 
-The last clean-clone run of `.ci/run` (commit 400cf9c, with an empty HOME and
-nothing else on the machine) took 26 min 56 s on 8 cores and 195
-CPU-minutes (user time of `time bash .ci/run`), against 30 minutes and 200
-CPU-minutes, so the margin is small (design notes 2). On a machine with two
-cores it would take about 100 minutes. The time of each run below was read
-from its run folder in that run, with eight runs sharing eight cores, so it
-is wall time per run, close to its CPU time.
+The last clean-clone run of `.ci/run` (commit 842b57d, with ../shared beside
+the clone and nothing else on the machine) took 25 min 33 s on 8 cores and
+190 CPU-minutes (user time of `time bash .ci/run`), against 30 minutes and
+200 CPU-minutes. The same benches have read from 195 to 222 CPU-minutes on
+this shared host from one hour to the next (design notes 2), so the margin
+is small. On a machine with two cores a run would take about 100 minutes.
+The time of each run below was read from its run folder in the run of
+842b57d, with eight runs sharing eight cores, so it is wall time per run,
+close to its CPU time.
 
 | Bench | Runs | Time per run | Total |
 |---|---|---|---|
-| balance | 20 | 2.9 to 4.7 min | 74 min |
-| fs_trim | 20 | 0.8 to 1.5 min | 22 min |
-| dac_inl | 10 | 1.9 to 2.7 min | 22 min |
-| loop_gain | 3 | 5.3 to 5.4 min | 16 min |
-| model | 3 | 2.9 to 5.3 min | 12 min |
-| replica_loop | 3 | 1.5 to 6.2 min | 9 min |
-| windup | 3 | 2.0 to 2.3 min | 7 min |
+| balance | 20 | 2.9 to 4.4 min | 75 min |
+| fs_trim | 20 | 0.8 to 1.4 min | 23 min |
+| dac_inl | 10 | 1.7 to 2.7 min | 21 min |
+| loop_gain | 3 | 5.5 to 5.8 min | 17 min |
+| model | 3 | 3.1 to 5.6 min | 12 min |
+| replica_loop | 3 | 1.6 to 6.4 min | 10 min |
 | startup (nominal and two samples a corner) | 9 | 0.4 to 0.7 min | 5 min |
-| rep_train, pulse8, power | 3, 3, 1 | about 1 min | 8 min |
+| windup | 3 | 1.3 to 1.5 min | 4 min |
+| rep_train, pulse8, power | 3, 3, 1 | about 1 to 1.5 min | 9 min |
 | ota_loop, servo_loop, noise, cmfb_loop | 3 each | under 0.6 min | 4 min |
-| ctrl_flow, ctrl_bench | 1 each | 0.7 min, under 1 s | 1 min |
-| dac_fs (array configuration) | 15 | about 0.5 min | 8 min |
+| ctrl_flow, ctrl_bench | 1 each | 0.9 min, under 1 s | 1 min |
+| dac_fs (array configuration, with its nominal row) | 16 | about 0.45 min | 7 min |
 
 ## Layout of the repository
 
