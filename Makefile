@@ -11,7 +11,7 @@ export KLAYOUT_PATH
 
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup run test pytest signoff array layout plots crossings clean
+.PHONY: setup run test pytest signoff array layout plots crossings inl-sweep clean
 
 # ==============================================================================
 # Set-up
@@ -63,16 +63,27 @@ crossings: array layout
 	exit $$status
 
 # ==============================================================================
+# Full code sweep of the DAC, outside CI
+# ==============================================================================
+# CI reads the INL from superposition of the bit currents. This sweep runs
+# every code on the same ten samples and prints how far the two differ
+# (rows inl_sweep and inl_superposition in build/inl_sweep/spec/table.md).
+
+SWEEP_CONFIG := sweeps/swale_pump_sweeps.toml
+
+inl-sweep: array layout
+	signoff sim $(SWEEP_CONFIG) dac_inl_sweep --corner tt --samples 10 -j $(JOBS) --out build/inl_sweep
+	$(PYTHON) scripts/collect_inl_sweep.py build/inl_sweep/spec/dac_inl_sweep
+	$(PYTHON) scripts/plot_inl.py build/inl_sweep/spec/dac_inl_sweep
+
+# ==============================================================================
 # Datasheet plots
 # ==============================================================================
-
-# dac_inl_tt.png reads the dac_inl runs of the last `make signoff`
 
 MODEL_CORNER ?= ff_hot
 plots: array layout
 	signoff sim $(CONFIG) loop_gain --corner tt
 	$(PYTHON) scripts/plot_loop_gain.py
-	$(PYTHON) scripts/plot_inl.py
 	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/swale_dac_array.gds -rd out=doc/swale_dac_array.png
 	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) --samples 5 -j $(JOBS) --out build/model_runs
 	$(PYTHON) scripts/collect_model_runs.py build/model_runs $(MODEL_CORNER) build/model_runs/model.json \

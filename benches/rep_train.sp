@@ -24,14 +24,14 @@ vmp   vgp vcmnode 0
 vmn   vgn vcmnode 0
 ccm   vcmnode 0 208p
 
-.tran 1n 720n
+.tran 1n 420n
 
 * The cycle mean of rep settles within 0.05 mV by the third pulse. The input
 * servo goes on settling for microseconds but moves that mean by less, so the
-* last four cycles are enough.
-.meas tran offset_signed_mv avg par('(v(rep)-v(vcm))*1e3') from=320n to=720n
-.meas tran peak_high_mv     max par('(v(rep)-v(vcm))*1e3') from=320n to=720n
-.meas tran peak_low_mv      min par('(v(rep)-v(vcm))*1e3') from=320n to=720n
+* fourth cycle is enough.
+.meas tran offset_signed_mv avg par('(v(rep)-v(vcm))*1e3') from=320n to=420n
+.meas tran peak_high_mv     max par('(v(rep)-v(vcm))*1e3') from=320n to=420n
+.meas tran peak_low_mv      min par('(v(rep)-v(vcm))*1e3') from=320n to=420n
 .meas tran offset_mv        param='abs(offset_signed_mv)'
 .meas tran peak_mv          param='max(abs(peak_high_mv), abs(peak_low_mv))'
 

@@ -22,8 +22,6 @@ rdn   dnin dn 1k
 
 .control
 * recovery: from the start of DN until the output differential crosses zero
-alterparam code = 255
-reset
 tran 50n 24u 0 200n
 let vod = v(outp) - v(outn)
 meas tran vod_max max vod from=20u to=21.5u
@@ -32,8 +30,16 @@ let recovery255_us = (tzero - 21.5e-6)*1e6
 set r255 = $&recovery255_us
 set v255 = $&vod_max
 
-alterparam code = 8
-reset
+* code 8 through the pin sources, because a reset parses the whole circuit again
+let supply = @vcode0[dc]
+alter vcode0 dc = 0
+alter vcode1 dc = 0
+alter vcode2 dc = 0
+alter vcode4 dc = 0
+alter vcode5 dc = 0
+alter vcode6 dc = 0
+alter vcode7 dc = 0
+alter vcode3 dc = supply
 tran 50n 60u 0 200n
 let vod = v(outp) - v(outn)
 meas tran vod_max max vod from=20u to=21.5u

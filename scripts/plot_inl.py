@@ -2,8 +2,9 @@
 # ------------------------------------------------------------------------------
 # plot_inl.py  datasheet plot of the untrimmed DAC INL
 # ------------------------------------------------------------------------------
-"""Plots the endpoint INL of every dac_inl mismatch sample of a sign-off run
-as doc/dac_inl_tt.png."""
+"""Plots the endpoint INL of every mismatch sample of the full code sweep
+(`make inl-sweep`) as doc/dac_inl_tt.png, with the INL that superposition of
+the same sample's bit currents gives as a dashed line."""
 
 import argparse
 import sys
@@ -17,8 +18,8 @@ from swale import inl  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", nargs="?", type=Path, default=ROOT / "build/signoff/swale_pump/spec/dac_inl",
-                        help="the dac_inl folder of a sign-off run")
+    parser.add_argument("run", nargs="?", type=Path, default=ROOT / "build/inl_sweep/spec/dac_inl_sweep",
+                        help="the dac_inl_sweep folder of a run of make inl-sweep")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "dac_inl_tt.png")
     args = parser.parse_args()
     files = sorted(args.run.glob(f"*/{inl.DATA_FILE}"))
@@ -31,16 +32,21 @@ def main():
 
     figure, axes = plt.subplots(figsize=(7, 3.6))
     for path in files:
-        _, errors, _ = inl.endpoint_fit(inl.read(path))
+        currents = inl.read(path)
+        _, errors, _ = inl.endpoint_fit(currents)
+        _, _, predicted = inl.superposition_difference(currents)
         codes = sorted(errors)
-        axes.plot(codes, [errors[code] for code in codes], linewidth=0.8, label=path.parent.name.replace("_", " "))
+        line, = axes.plot(codes, [errors[code] for code in codes], linewidth=0.8,
+                          label=path.parent.name.replace("_", " "))
+        axes.plot(codes, [predicted[code] for code in codes], linewidth=0.6, linestyle="--", color=line.get_color())
     axes.axhline(1.5, color="black", linestyle="--", linewidth=0.8)
     axes.axhline(-1.5, color="black", linestyle="--", linewidth=0.8)
     axes.set_xlabel("code")
     axes.set_ylabel("endpoint INL (LSB)")
     axes.set_xlim(8, 255)
     axes.grid(True, alpha=0.3)
-    axes.set_title(f"dac_inl bench, extracted DAC array, tt, {len(files)} mismatch samples, untrimmed", fontsize=10)
+    axes.set_title(f"dac_inl_sweep, extracted DAC array, tt, {len(files)} samples, untrimmed "
+                   "(dashed: superposition)", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.out, dpi=90)
     return 0

@@ -5,9 +5,10 @@
 measures the net differential charge per cycle at codes 255 and 8 at the
 corner, with equal 5 ns UP and DN pulses.
 
-The trim is first estimated from two operating points with UP and DN both
-held on, which give the net current of an overlap without its edge charge,
-and is then checked and corrected with pulse trains."""
+The trim is interpolated from two operating points with UP and DN both held
+on, which give the net current of an overlap without its edge charge, as a
+tester would measure it. The edge charge left at code 255 is under 0.2 % of a
+pulse, against the 0.25 % that would move the code by one step."""
 
 import os
 import sys
@@ -50,27 +51,36 @@ PULSES = """* equal UP and DN pulses at 10 MHz; single UP and DN pulses after th
 vupin upin 0 pwl(0 0 {pulses_up})
 vdnin dnin 0 pwl(0 0 {pulses_dn})"""
 
+# Start times in ns; each charge is read over the 100 ns from 5 ns before its
+# pulse. The net charge of the first pair at code 255 is within 0.001 % of a
+# pulse of that of the third, so the code-255 train stops after one pair. At
+# code 8 the single pulses follow three pairs, because their charge moves by
+# up to 0.09 % with the number of pairs before them.
+PAIRS_255 = [20]
+PAIRS_8   = [20, 120, 220]
+SINGLE_UP, SINGLE_DOWN = 400, 500
+
 TRAIN = """tran 0.5n {stop}n
 let id = (i(vmp) - i(vmn))/2
-meas tran net integ id from=215n to=315n
-meas tran nctl_v find v(nctl) at=315n
-meas tran rep_v find v(rep) at=315n
+meas tran net integ id from={start}n to={end}n
+meas tran nctl_v find v(nctl) at={end}n
+meas tran rep_v find v(rep) at={end}n
 print net nctl_v rep_v
 {single}"""
+
+SINGLE = """meas tran qup integ id from={up}n to={down}n
+meas tran qdn integ id from={down}n to={stop}n
+print qup qdn
+"""
 
 HELD = """* UP and DN both held on
 vupin upin 0 {vdd}
 vdnin dnin 0 {vdd}"""
 
-OVERLAP = """op
-let id_overlap = (i(vmp) - i(vmn))/2
-print id_overlap
-"""
-
-
-SINGLE = """meas tran qup integ id from=395n to=495n
-meas tran qdn integ id from=495n to=595n
-print qup qdn
+OVERLAP = """{bits}
+op
+let id_overlap{trim} = (i(vmp) - i(vmn))/2
+print id_overlap{trim}
 """
 
 
@@ -82,6 +92,11 @@ def edges(starts, vdd):
     return " ".join(points)
 
 
+def balance_bits(trim, vdd):
+    """Control lines that set the balance trim pins of pins.inc to a code."""
+    return "\n".join(f"alter vbal{bit} dc={vdd * (trim >> bit & 1):g}" for bit in range(4))
+
+
 def deck(settings, name, code, baltrim, fstrim, vdd, temp, drive, control):
     return DECK.format(
         name=name, header=settings["header"], netlist=settings["netlist"], root=settings["root"],
@@ -89,23 +104,29 @@ def deck(settings, name, code, baltrim, fstrim, vdd, temp, drive, control):
         drive=drive, control=control)
 
 
-def simulate(settings, name, code, baltrim, fstrim, vdd, temp, single=False):
-    """Net charge of one cycle, and the single UP and DN pulse charges when asked."""
-    pairs = [20, 120, 220]
-    up = pairs + ([400] if single else [])
-    dn = pairs + ([500] if single else [])
+def corner_train(settings, code, baltrim, fstrim):
+    """Net charge of the last pair at the corner and, at code 8, the single UP and DN pulse charges."""
+    vdd, temp = settings["vdd"], settings["temp"]
+    single = code == 8
+    pairs = PAIRS_8 if single else PAIRS_255
+    up = pairs + ([SINGLE_UP] if single else [])
+    dn = pairs + ([SINGLE_DOWN] if single else [])
     drive = PULSES.format(pulses_up=edges(up, vdd), pulses_dn=edges(dn, vdd))
-    control = TRAIN.format(stop=600 if single else 320, single=SINGLE if single else "")
-    return ngspice.run(deck(settings, name, code, baltrim, fstrim, vdd, temp, drive, control),
-                       settings["folder"], name)
+    stop = SINGLE_DOWN + 100 if single else pairs[-1] + 100
+    singles = SINGLE.format(up=SINGLE_UP - 5, down=SINGLE_DOWN - 5, stop=SINGLE_DOWN + 95) if single else ""
+    control = TRAIN.format(stop=stop, start=pairs[-1] - 5, end=pairs[-1] + 95, single=singles)
+    name = f"corner{code}"
+    return ngspice.run(deck(settings, name, code, baltrim, fstrim, vdd, temp, drive, control), settings["folder"], name)
 
 
-def overlap_share(settings, baltrim, fstrim):
-    """Net share of a 5 ns overlap at code 255, 3.3 V and 27 C, from the held operating point."""
-    name = f"held{baltrim}"
-    text = deck(settings, name, 255, baltrim, fstrim, TRIM_VDD, TRIM_TEMP, HELD.format(vdd=TRIM_VDD), OVERLAP)
-    values = ngspice.run(text, settings["folder"], name)
-    return share_pct(values["id_overlap"] * WIDTH, 255)
+def overlap_shares(settings, fstrim):
+    """Net shares of a 5 ns overlap at code 255, 3.3 V and 27 C, at both interpolation codes."""
+    control = "".join(OVERLAP.format(bits=balance_bits(trim, TRIM_VDD), trim=trim) for trim in (TRIM_LOW, TRIM_HIGH))
+    # A changed trim or DN turns logic over, and Newton misses the point from
+    # the full-scale search's node voltages, so these runs start cold.
+    text = deck(settings, "held", 255, TRIM_LOW, fstrim, TRIM_VDD, TRIM_TEMP, HELD.format(vdd=TRIM_VDD), control)
+    values = ngspice.run(text, settings["folder"], "held")
+    return {trim: share_pct(values[f"id_overlap{trim}"] * WIDTH, 255) for trim in (TRIM_LOW, TRIM_HIGH)}
 
 
 def share_pct(net, code):
@@ -122,12 +143,6 @@ def pick_trim(share_low, share_high, low=TRIM_LOW, high=TRIM_HIGH):
     return min(max(round(wanted), TRIM_CODES[0]), TRIM_CODES[-1]), slope
 
 
-def refine(trim, share, slope):
-    """The code that the slope says brings the checked share nearest to zero."""
-    wanted = trim - round(share / slope)
-    return min(max(wanted, TRIM_CODES[0]), TRIM_CODES[-1])
-
-
 def settings_from(environment):
     corner = ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_IREF")
     settings = ngspice.signoff_settings(environment, "balance", corner)
@@ -139,37 +154,33 @@ def settings_from(environment):
 def main():
     settings = settings_from(os.environ)
 
-    # full-scale trim, as production sets it
-    fstrim = fs_trim.find_code(settings)
+    try:
+        figures = measure(settings)
+    except (ngspice.SimulationError, KeyError, ValueError) as error:
+        sys.exit(f"balance: {error}")
+    print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
+    return 0
+
+
+def measure(settings):
+    """Both trims as production sets them, then the trains at the corner."""
+
+    # full-scale trim
+    fstrim, _ = fs_trim.find_code(settings)
 
     # balance trim at code 255, 3.3 V and 27 C
-    held = {trim: overlap_share(settings, trim, fstrim) for trim in (TRIM_LOW, TRIM_HIGH)}
+    held = overlap_shares(settings, fstrim)
     trim, slope = pick_trim(held[TRIM_LOW], held[TRIM_HIGH])
-    checked = {trim: simulate(settings, f"check{trim}", 255, trim, fstrim, TRIM_VDD, TRIM_TEMP)}
-    shares = {trim: share_pct(checked[trim]["net"], 255)}
-    better = refine(trim, shares[trim], slope)
-    if better != trim and better not in shares:
-        checked[better] = simulate(settings, f"check{better}", 255, better, fstrim, TRIM_VDD, TRIM_TEMP)
-        shares[better] = share_pct(checked[better]["net"], 255)
-    trim = min((trim, better), key=lambda code: abs(shares[code]))
 
-    # the corner; at 3.3 V and 27 C the check train of the chosen code is that run
-    if (settings["vdd"], settings["temp"]) == (TRIM_VDD, TRIM_TEMP):
-        full = checked[trim]
-    else:
-        full = simulate(settings, "corner255", 255, trim, fstrim, settings["vdd"], settings["temp"])
-    low = simulate(settings, "corner8", 8, trim, fstrim, settings["vdd"], settings["temp"], single=True)
+    # the corner
+    full = corner_train(settings, 255, trim, fstrim)
+    low = corner_train(settings, 8, trim, fstrim)
     charge8 = 8 * UNIT * WIDTH
-    print(f"baltrim = {trim}")
-    print(f"fstrim = {fstrim}")
-    print(f"trim_slope_pct = {slope:.6g}")
-    print(f"net255_pct = {abs(share_pct(full['net'], 255)):.6g}")
-    print(f"net8_pct = {abs(share_pct(low['net'], 8)):.6g}")
-    print(f"up8_abs_pct = {(low['qup'] / charge8 - 1) * 100:.6g}")
-    print(f"dn8_abs_pct = {(-low['qdn'] / charge8 - 1) * 100:.6g}")
-    print(f"servo255_mv = {abs(full['nctl_v'] - full['rep_v']) * 1e3:.6g}")
-    print(f"servo8_mv = {abs(low['nctl_v'] - low['rep_v']) * 1e3:.6g}")
-    return 0
+    return {"baltrim": trim, "fstrim": fstrim, "trim_slope_pct": slope,
+            "net255_pct": abs(share_pct(full["net"], 255)), "net8_pct": abs(share_pct(low["net"], 8)),
+            "up8_abs_pct": (low["qup"] / charge8 - 1) * 100, "dn8_abs_pct": (-low["qdn"] / charge8 - 1) * 100,
+            "servo255_mv": abs(full["nctl_v"] - full["rep_v"]) * 1e3,
+            "servo8_mv": abs(low["nctl_v"] - low["rep_v"]) * 1e3}
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ CODES = range(16)
 TRIM_VDD, TRIM_TEMP = 3.3, 27.0
 FIRST_RATIO, STEP_RATIO = 0.92, 0.01
 PUMP_CURRENT = "(i(vmp) - i(vmn))/2"
-FALLBACK = "transient op started"
+NODES = "nominal.ic"
 
 RULE = "* " + "-" * 78
 
@@ -64,16 +64,27 @@ rbal3  vdd   baltrim3 1k
 {trim_bits}
 """
 
-# The trim is linear in the code, so the code is estimated from the nominal
-# run and only that code and its two neighbours are simulated.  Each is an
-# operating point rather than a step of a transient, because vbn carries the
-# gate area of the whole array and takes microseconds to settle.
-SEARCH = """\
+# The nominal code is simulated first, alone, and its node voltages are handed
+# to every later operating point as nodesets. The trim is linear in the code,
+# so the code is estimated from the nominal run and only that code and its two
+# neighbours are simulated. Each is an operating point rather than a step of a
+# transient, because vbn carries the gate area of the whole array and takes
+# microseconds to settle.
+NOMINAL_POINT = """\
 option temp={trim_temp}
 alter vsup dc={trim_vdd}
 {nominal_bits}
 op
-let ifs = {current}
+let ifs_nominal = {current}
+let idac_drop_nominal_v = v(vdd) - v(idac)
+print ifs_nominal idac_drop_nominal_v
+wrnodev {nodes}
+"""
+
+SEARCH = """\
+option temp={trim_temp}
+alter vsup dc={trim_vdd}
+let ifs = {ifs_nominal}
 let guess = nint((({first_ratio} + {step_ratio}*{nominal})*{target}/ifs - {first_ratio})/{step_ratio})
 if guess < {low}
   let guess = {low}
@@ -82,7 +93,7 @@ if guess > {high}
   let guess = {high}
 end
 let miss = abs(ifs - {target})
-let drop = v(vdd) - v(idac)
+let drop = {drop_nominal}
 set guess = "$&guess"
 set best = {nominal}
 set best_miss = "$&miss"
@@ -151,7 +162,7 @@ def hold_bits(code, vdd):
     return "\n".join(lines)
 
 
-def deck(settings, control):
+def deck(settings, control, nodesets=""):
     pump_stage = PUMP_STAGE.format(rule=RULE, root=settings["root"], supply=TRIM_VDD)
     bench = BENCH.format(rule=RULE, pump_stage=pump_stage, trim_vdd=TRIM_VDD, code_pins=code_pins(),
                          trim_bits=trim_bits())
@@ -163,6 +174,7 @@ def deck(settings, control):
         ".options klu",
         "",
         bench,
+        nodesets,
         ".control",
         control,
         ".endc",
@@ -171,14 +183,21 @@ def deck(settings, control):
     ])
 
 
-def search_text(current=PUMP_CURRENT):
-    """Control lines of the search at 3.3 V and 27 C; current is the expression of the full-scale current."""
+def nominal_text(nodes=NODES, current=PUMP_CURRENT):
+    """Control lines of the nominal code at 3.3 V and 27 C, which write every node voltage to nodes."""
+    return NOMINAL_POINT.format(trim_temp=TRIM_TEMP, trim_vdd=TRIM_VDD, nominal_bits=hold_bits(NOMINAL, TRIM_VDD),
+                                current=current, nodes=nodes)
+
+
+def search_text(nominal, current=PUMP_CURRENT):
+    """Control lines of the search at 3.3 V and 27 C from the figures of the nominal run."""
     candidates = [CANDIDATE.format(offset=offset, target=TARGET, current=current, nominal=NOMINAL,
                                    bits=hold_bits("$candidate", TRIM_VDD).replace("\n", "\n  "))
                   for offset in (-1, 0, 1)]
-    return SEARCH.format(trim_temp=TRIM_TEMP, trim_vdd=TRIM_VDD, nominal_bits=hold_bits(NOMINAL, TRIM_VDD),
-                         first_ratio=FIRST_RATIO, step_ratio=STEP_RATIO, nominal=NOMINAL, target=TARGET,
-                         current=current, low=CODES[1], high=CODES[-2], candidates="".join(candidates))
+    return SEARCH.format(trim_temp=TRIM_TEMP, trim_vdd=TRIM_VDD, first_ratio=FIRST_RATIO, step_ratio=STEP_RATIO,
+                         nominal=NOMINAL, target=TARGET, ifs_nominal=repr(nominal["ifs_nominal"]),
+                         drop_nominal=repr(nominal["idac_drop_nominal_v"]), low=CODES[1], high=CODES[-2],
+                         candidates="".join(candidates))
 
 
 def corner_text(settings, current=PUMP_CURRENT):
@@ -191,15 +210,6 @@ def corner_text(settings, current=PUMP_CURRENT):
 # Runs
 # ==============================================================================
 
-def run(text, folder, name):
-    """Run a deck as ngspice.run does, and refuse it if an operating point came from the transient fallback."""
-    values = ngspice.run(text, folder, name)
-    log = Path(folder) / f"{name}.log"
-    if FALLBACK in log.read_text().lower():
-        raise ngspice.SimulationError(f"{log}: an operating point took ngspice's transient fallback")
-    return values
-
-
 def check_code(value):
     code = round(value)
     if abs(value - code) > 1e-6 or code not in CODES:
@@ -207,15 +217,25 @@ def check_code(value):
     return code
 
 
+def nominal_point(settings, make_deck=deck, current=PUMP_CURRENT):
+    """The cold run of the nominal code, which leaves its node voltages in the folder for the warm runs."""
+    return ngspice.run(make_deck(settings, nominal_text(NODES, current)), settings["folder"], "fs_nominal")
+
+
 def find_code(settings):
-    """The trim code that brings code 255 nearest to 318.75 uA at 3.3 V and 27 C."""
-    values = run(deck(settings, search_text()), settings["folder"], "fs_search")
-    return check_code(values["fstrim"])
+    """The trim code that brings code 255 nearest to 318.75 uA at 3.3 V and 27 C, and the nominal run."""
+    nominal = nominal_point(settings)
+    nodesets = ngspice.warm_nodesets(settings["folder"] / NODES)
+    values = ngspice.run(deck(settings, search_text(nominal), nodesets), settings["folder"], "fs_search")
+    return check_code(values["fstrim"]), nominal
 
 
-def trim_and_measure(settings):
-    """Search at 3.3 V and 27 C, then measure at the corner, in one process so that the sample is kept."""
-    values = run(deck(settings, search_text() + corner_text(settings)), settings["folder"], "fs_trim")
+def trim_and_measure(settings, make_deck=deck, current=PUMP_CURRENT, before_corner=""):
+    """Search at 3.3 V and 27 C, then measure at the corner; every run after the first starts warm."""
+    nominal = nominal_point(settings, make_deck, current)
+    nodesets = ngspice.warm_nodesets(settings["folder"] / NODES)
+    control = search_text(nominal, current) + before_corner + corner_text(settings, current)
+    values = ngspice.run(make_deck(settings, control, nodesets), settings["folder"], "fs_trim")
     values["fstrim"] = check_code(values["fstrim"])
     return values
 

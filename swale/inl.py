@@ -1,6 +1,10 @@
 # ------------------------------------------------------------------------------
 # inl.py  endpoint INL and DNL of the DAC sweep
 # ------------------------------------------------------------------------------
+"""Post of the full code sweep (`make inl-sweep`). Besides the sweep's own
+INL it gives the INL that superposition of the bit currents predicts, each
+bit the drop of clearing it from code 255, as the CI's dac_inl bench computes
+it, and the largest difference between the two over the codes."""
 
 import math
 import os
@@ -56,12 +60,29 @@ def endpoint_fit(currents, first=FIRST_CODE, last=LAST_CODE):
     return lsb, inl, dnl
 
 
+def superposed(currents, first=FIRST_CODE, last=LAST_CODE):
+    """{code: current} that the bit currents give, each the drop of clearing its bit from the last code."""
+    bits = [currents[last] - currents[last - (1 << bit)] for bit in range(last.bit_length())]
+    return {code: sum(current for bit, current in enumerate(bits) if code >> bit & 1)
+            for code in range(first, last + 1)}
+
+
+def superposition_difference(currents):
+    """Largest |INL of the sweep - INL of superposition| over the codes, in LSB, and its code."""
+    _, swept, _ = endpoint_fit(currents)
+    _, predicted, _ = endpoint_fit(superposed(currents))
+    code = max(swept, key=lambda key: abs(swept[key] - predicted[key]))
+    return abs(swept[code] - predicted[code]), code, predicted
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         sys.exit("inl: SIGNOFF_DIR is not set")
     try:
-        lsb, inl, dnl = endpoint_fit(read(Path(folder) / DATA_FILE))
+        currents = read(Path(folder) / DATA_FILE)
+        lsb, inl, dnl = endpoint_fit(currents)
+        difference, difference_code, predicted = superposition_difference(currents)
     except DataError as error:
         sys.exit(f"inl: {error}")
 
@@ -72,6 +93,9 @@ def main():
     print(f"inl_code = {worst_inl}")
     print(f"dnl_lsb = {abs(dnl[worst_dnl]):.6g}")
     print(f"dnl_code = {worst_dnl}")
+    print(f"inl_superposition_lsb = {max(abs(value) for value in predicted.values()):.6g}")
+    print(f"superposition_difference_lsb = {difference:.6g}")
+    print(f"superposition_difference_code = {difference_code}")
 
 
 if __name__ == "__main__":

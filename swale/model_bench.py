@@ -4,8 +4,8 @@
 """Fits the model to one corner and sample and compares its trimmed
 full-scale current with the transistors'.
 
-One deck steps the pump's static pins through a table in a .dc sweep, once
-at the trim condition (3.3 V, 27 C) and once at the corner: code 255, code
+One deck steps the pump's static pins through a table in a .dc sweep, at the
+trim condition (3.3 V, 27 C) and at the corner where that differs: code 255, code
 255 with each bit cleared, UP and DN held on together at two balance codes,
 and last every trim leg switched on, where the drain currents of the base and
 the legs are read. The .noise run of the noise bench gives the pump noise.
@@ -107,24 +107,22 @@ xrep_steer idacr vdd 0 0 0 0 vdd vgr vgr vgr vgr ibr vdd 0 swale_steer
 .save all {legs}
 
 .control
-option temp={trim_temp}
-alter vsup dc={trim_vdd}
-dc vstep 0 {last} 1
-let id = (i(vmp) - i(vmn))/2
-wrdata {trim_file} id {legs}
-option temp={temp}
-alter vsup dc={vdd}
-dc vstep 0 {last} 1
-let id = (i(vmp) - i(vmn))/2
-wrdata {corner_file} id {legs}
-let rows = {rows}
+{sweeps}let rows = {rows}
 print rows
 .endc
 .end
 """
 
+SWEEP = """option temp={temp}
+alter vsup dc={vdd}
+dc vstep 0 {last} 1
+let id = (i(vmp) - i(vmn))/2
+wrdata {file} id {legs}
+"""
 
-def deck(settings, rows):
+
+def deck(settings, rows, sweeps):
+    """The pin table swept once for each (temperature, supply, file) of sweeps."""
     pins = []
     for pin in PINS:
         levels = steps(rows, lambda row, pin=pin: pin_level(row, pin))
@@ -134,9 +132,9 @@ def deck(settings, rows):
         rule=RULE, header=settings["header"], netlist=settings["netlist"], root=settings["root"],
         pump_stage=fs_trim.PUMP_STAGE.format(rule=RULE, root=settings["root"], supply="{vdd}"),
         pins="\n".join(pins), replica=steps(rows, lambda row: nominal_current(row, settings["iref"])),
-        trim_temp=TRIM_TEMP, trim_vdd=TRIM_VDD, temp=settings["temp"], vdd=settings["vdd"],
-        last=3 * len(rows) - 1, rows=len(rows), trim_file="trim.txt", corner_file="corner.txt",
-        legs=" ".join(LEG_CURRENTS))
+        sweeps="".join(SWEEP.format(temp=temp, vdd=vdd, file=file, last=3 * len(rows) - 1, legs=" ".join(LEG_CURRENTS))
+                       for temp, vdd, file in sweeps),
+        rows=len(rows), legs=" ".join(LEG_CURRENTS))
 
 
 # ==============================================================================
@@ -184,10 +182,16 @@ def main():
     settings = settings_from(os.environ)
     folder = settings["folder"]
     rows = table()
+
+    # At 3.3 V and 27 C the corner is the trim condition, so one sweep serves both.
+    sweeps = [(TRIM_TEMP, TRIM_VDD, "trim.txt")]
+    if (settings["temp"], settings["vdd"]) != (TRIM_TEMP, TRIM_VDD):
+        sweeps.append((settings["temp"], settings["vdd"], "corner.txt"))
     try:
-        fs_trim.run(deck(settings, rows), folder, "sweep")
+        transistors = fs_trim.trim_and_measure(settings)
+        ngspice.run(deck(settings, rows, sweeps), folder, "sweep")
         trim = block_figures(read_sweep(folder / "trim.txt", rows))
-        corner = block_figures(read_sweep(folder / "corner.txt", rows))
+        corner = block_figures(read_sweep(folder / sweeps[-1][2], rows))
         density = noise.measure(settings)["id_pa"] * 1e-12
         parameters = model.Parameters(
             bits_trim=trim["bits"], bits_corner=corner["bits"],
@@ -195,7 +199,6 @@ def main():
             base_corner=corner["base"], legs_corner=corner["legs"],
             balance_codes=BALANCE_CODES, balance_nets=trim["nets"], noise_density=density)
         result = model.fit(parameters)
-        transistors = fs_trim.trim_and_measure(settings)
     except (ngspice.SimulationError, ValueError, OSError, KeyError) as error:
         sys.exit(f"model: {error}")
 

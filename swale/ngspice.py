@@ -8,10 +8,15 @@ import re
 import subprocess
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(\s.*)?$")
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector"
-                   r"|unable to open|undefined parameter|too (few|many) parameters", re.IGNORECASE)
+                   r"|unable to open|undefined parameter|too (few|many) parameters|doesn't exist in the matrix"
+                   r"|out of memory", re.IGNORECASE)
 FAILED = re.compile(r"^\s*(\w+)\s*=\s*failed\b|\bmeas\w*\s+\w+\s+(\w+)\b.*\bfailed!|^\s*error: measure\s+(\w+)", re.IGNORECASE)
+FALLBACK = "transient op started"
+IC = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$")
 
 
 class SimulationError(RuntimeError):
@@ -19,7 +24,10 @@ class SimulationError(RuntimeError):
 
 
 def run(deck_text, folder, name):
-    """Write folder/name.sp, run it in ngspice and return {name: value} of every 'name = number' line."""
+    """Write folder/name.sp, run it in ngspice and return {name: value} of every 'name = number' line.
+
+    A run whose operating point came from ngspice's transient fallback is refused, because that
+    point can leave latches and bias loops anywhere."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -32,15 +40,17 @@ def run(deck_text, folder, name):
     log = folder / f"{name}.log"
     log.write_text(done.stdout)
 
-    # Failures
-    failed = [next(filter(None, match.groups())) for match in map(FAILED.search, done.stdout.splitlines()) if match]
-    if failed:
-        raise SimulationError(f"{deck}: measure {', '.join(dict.fromkeys(failed))} failed; see {log}")
+    # Failures, the simulator's own first, since a failed analysis also fails every measure after it
     errors = [line.strip() for line in done.stdout.splitlines() if ERROR.search(line)]
     if errors:
         raise SimulationError(f"{deck}: {errors[0]}; see {log}")
+    failed = [next(filter(None, match.groups())) for match in map(FAILED.search, done.stdout.splitlines()) if match]
+    if failed:
+        raise SimulationError(f"{deck}: measure {', '.join(dict.fromkeys(failed))} failed; see {log}")
     if done.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited with {done.returncode}; see {log}")
+    if FALLBACK in done.stdout.lower():
+        raise SimulationError(f"{deck}: an operating point took ngspice's transient fallback; see {log}")
 
     # Figures
     values = {}
@@ -70,3 +80,79 @@ def signoff_settings(environment, what, extra=()):
         raise SystemExit(f"{what}: {', '.join(missing)} not set")
     return {"folder": Path(environment["SIGNOFF_DIR"]), "header": environment["SIGNOFF_HEADER"],
             "netlist": environment["SIGNOFF_NETLIST"], "root": str(Path(__file__).resolve().parent.parent)}
+
+
+# ==============================================================================
+# Warm start
+# ==============================================================================
+# A cold operating point of a pump deck goes through gmin stepping, over a
+# thousand Newton steps on the DAC array. Handed every node voltage of a near
+# state as .nodeset, the same point takes about fifteen.
+
+def rppd_only_nodes(folder=ROOT / "circuits"):
+    """Inner node names that the subcircuits join only to rppd terminals.
+
+    KLU has no diagonal entry for such a node, and a .nodeset on it stops ngspice with 'needed
+    element doesn't exist in the matrix'. A node held only by sources has none either, and the
+    project's decks have none of those."""
+    found = set()
+    for path in sorted(Path(folder).glob("*.spice")):
+        lines = []
+        for raw in path.read_text().splitlines():
+            text = raw.split("$")[0].rstrip()
+            if not text.strip() or text.lstrip().startswith("*"):
+                continue
+            if text.startswith("+") and lines:
+                lines[-1] += " " + text[1:]
+            else:
+                lines.append(text)
+        ports, used = set(), {}
+        for line in lines:
+            words = line.split()
+            keyword = words[0].lower()
+            if keyword == ".subckt":
+                ports, used = set(words[2:]), {}
+            elif keyword == ".ends":
+                found |= {node for node, kinds in used.items() if kinds == {"rppd"} and node not in ports}
+            elif keyword[0] in "xrcvilmdbeg":
+                terminals = [word for word in words[1:] if "=" not in word]
+                kind = terminals[-1].lower() if keyword[0] == "x" else keyword[0]
+                if keyword[0] == "x":
+                    terminals = terminals[:-1]
+                if kind == "rppd":
+                    terminals = terminals[:2]
+                for node in terminals[:2] if keyword[0] in "rcvil" else terminals:
+                    used.setdefault(node, set()).add(kind)
+    return found
+
+
+def nodesets(text, skip=frozenset()):
+    """The .ic lines that ngspice's wrnodev writes, as .nodeset lines, leaving out inner nodes named in skip."""
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = IC.match(line)
+        if not match:
+            raise SimulationError(f"unexpected line from wrnodev: {line!r}")
+        try:
+            volts = float(match[2])
+        except ValueError:
+            raise SimulationError(f"wrnodev wrote {match[2]!r} for {match[1]}") from None
+        if not math.isfinite(volts):
+            raise SimulationError(f"wrnodev wrote {match[2]!r} for {match[1]}")
+        node = match[1]
+        if "." in node and node.rsplit(".", 1)[1] in skip:
+            continue
+        lines.append(f".nodeset v({node})={match[2]}")
+    if not lines:
+        raise SimulationError("wrnodev wrote no node voltage")
+    return "\n".join(lines)
+
+
+def warm_nodesets(path):
+    """The nodesets of a wrnodev file for a KLU deck of the project's circuits."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} does not exist")
+    return nodesets(path.read_text(), rppd_only_nodes())

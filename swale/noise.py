@@ -8,10 +8,9 @@ to find the operating point of the pump at ss, -40 C. The operating point is
 therefore found first with KLU and handed to the noise run as .nodeset."""
 
 import os
-import re
 import sys
 
-from swale import fs_trim, ngspice
+from swale import ngspice
 
 DECK = """noise bench, {name}
 .include "{header}"
@@ -40,25 +39,6 @@ let f_check = frequency[10]
 print id_pa f_check
 """
 
-IC = re.compile(r"^\.ic\s+(v\([^)\s]+\))\s*=\s*(\S+)\s*$")
-
-
-def nodeset(text):
-    """The .ic lines that ngspice's wrnodev writes, as .nodeset lines."""
-    lines = []
-    for line in text.splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        match = IC.match(line)
-        if not match:
-            raise ValueError(f"unexpected line from wrnodev: {line!r}")
-        float(match[2])
-        lines.append(f".nodeset {match[1]}={match[2]}")
-    if not lines:
-        raise ValueError("wrnodev wrote no node voltage")
-    return "\n".join(lines)
-
-
 def settings_from(environment):
     return ngspice.signoff_settings(environment, "noise")
 
@@ -66,11 +46,13 @@ def settings_from(environment):
 def measure(settings):
     """Operating point with KLU, then .noise from it; returns the figures of both runs."""
     nodes = settings["folder"] / "nodes.txt"
-    point = fs_trim.run(DECK.format(name="operating point", options=".options klu", nodeset="",
+    point = ngspice.run(DECK.format(name="operating point", options=".options klu", nodeset="",
                                     control=OPERATING_POINT.format(nodes=nodes), **settings),
                         settings["folder"], "noise_op")
-    guess = nodeset(nodes.read_text())
-    values = fs_trim.run(DECK.format(name="noise", options="", nodeset=guess, control=NOISE, **settings),
+    if not nodes.is_file():
+        raise ngspice.SimulationError(f"{nodes} was not written")
+    guess = ngspice.nodesets(nodes.read_text())
+    values = ngspice.run(DECK.format(name="noise", options="", nodeset=guess, control=NOISE, **settings),
                          settings["folder"], "noise")
     if abs(values["f_check"] - 1e6) > 1:
         raise ValueError(f"the spectrum point is at {values['f_check']} Hz, not 1 MHz")

@@ -29,19 +29,9 @@ def test_flat_trim_fails():
         balance.pick_trim(1.0, 1.0)
 
 
-def test_refine_steps_towards_zero():
-    assert balance.refine(8, 0.4, 0.5) == 7
-    assert balance.refine(8, -0.4, 0.5) == 9
-    assert balance.refine(8, 0.4, -0.5) == 9
-    assert balance.refine(8, 0.2, 0.5) == 8
-    assert balance.refine(15, -0.4, 0.5) == 15
-
-
-def test_refine_takes_as_many_steps_as_the_slope_gives():
-    assert balance.refine(8, 1.2, 0.5) == 6
-    assert balance.refine(8, -1.2, 0.5) == 10
-    assert balance.refine(8, 1.2, -0.5) == 10
-    assert balance.refine(1, 2.0, 0.5) == 0
+def test_held_runs_set_each_trim_before_its_point():
+    lines = balance.balance_bits(12, 3.3).splitlines()
+    assert lines == ["alter vbal0 dc=0", "alter vbal1 dc=0", "alter vbal2 dc=3.3", "alter vbal3 dc=3.3"]
 
 
 def test_pulse_edges_are_five_ns_wide():
@@ -54,3 +44,27 @@ def test_pulse_edges_are_five_ns_wide():
 def test_missing_environment_fails():
     with pytest.raises(SystemExit):
         balance.settings_from({"SIGNOFF_DIR": "/tmp"})
+
+
+def test_corner_trains_read_their_own_windows():
+    captured = {}
+
+    def stand_in(text, folder, name):
+        captured[name] = text
+        return {}
+
+    settings = {"header": "h", "netlist": "n", "root": "r", "iref": 1e-5, "folder": "f", "vdd": 3.0, "temp": -40.0}
+    original = balance.ngspice.run
+    balance.ngspice.run = stand_in
+    try:
+        balance.corner_train(settings, 255, 9, 11)
+        balance.corner_train(settings, 8, 9, 11)
+    finally:
+        balance.ngspice.run = original
+    full, low = captured["corner255"], captured["corner8"]
+    assert "tran 0.5n 120n" in full and "net integ id from=15n to=115n" in full and "qup" not in full
+    assert full.count("n 3.0 ") == 4
+    assert "tran 0.5n 600n" in low and "net integ id from=215n to=315n" in low
+    assert "qup integ id from=395n to=495n" in low and "qdn integ id from=495n to=595n" in low
+    assert ".param vdd=3.0 iref=1e-05 code=255 fstrim=11 baltrim=9" in full
+    assert ".param vdd=3.0 iref=1e-05 code=8 fstrim=11 baltrim=9" in low

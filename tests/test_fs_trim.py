@@ -31,9 +31,12 @@ rl3   fstrim3 0 1g
 
 def simulate(tmp_path, gain, vdd=3.0, temp=-40.0):
     corner = {"vdd": vdd, "temp": temp}
-    deck = STAND_IN.format(gain=gain, bits=fs_trim.trim_bits(),
-                           control=fs_trim.search_text() + fs_trim.corner_text(corner))
-    return ngspice.run(deck, tmp_path, "stand_in")
+    first = STAND_IN.format(gain=gain, bits=fs_trim.trim_bits(), control=fs_trim.nominal_text())
+    nominal = ngspice.run(first, tmp_path, "nominal")
+    nodesets = ngspice.warm_nodesets(tmp_path / fs_trim.NODES)
+    second = STAND_IN.format(gain=gain, bits=fs_trim.trim_bits() + "\n" + nodesets,
+                             control=fs_trim.search_text(nominal) + fs_trim.corner_text(corner))
+    return ngspice.run(second, tmp_path, "stand_in")
 
 
 @pytest.mark.parametrize("gain, code", [(1 / 1.03, 11), (1 / 0.98, 6), (1.0, 8)])
@@ -79,23 +82,11 @@ def test_pump_pins_hold_every_code_bit_high():
     assert [line.split()[1:] for line in lines] == [["vdd", f"code{bit}", "1k"] for bit in range(8)]
 
 
-def test_transient_fallback_is_refused(tmp_path):
-    deck = """fallback
-v1 top 0 3
-r1 top mid 2k
-r2 mid 0 1k
-c1 mid 0 1p
-.control
-optran 0 0 0 1n 100n 0
-op
-let low = v(mid)
-print low
-.endc
-.end
-"""
-    with pytest.raises(ngspice.SimulationError, match="fallback"):
-        fs_trim.run(deck, tmp_path, "fallback")
-    assert fs_trim.run(deck.replace("optran 0 0 0 1n 100n 0\n", ""), tmp_path, "direct")["low"] == pytest.approx(1.0)
+def test_nominal_run_leaves_nodesets_for_the_search(tmp_path):
+    simulate(tmp_path, 1 / 1.03)
+    deck = (tmp_path / "stand_in.sp").read_text()
+    assert ".nodeset v(idac)=2.05" in deck
+    assert "op" not in fs_trim.search_text({"ifs_nominal": 3e-4, "idac_drop_nominal_v": 1.25}).split("\n")[:4]
 
 
 def test_missing_environment_stops():

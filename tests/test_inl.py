@@ -75,6 +75,35 @@ def test_bad_files_are_refused(name):
         inl.read(CASES / name)
 
 
+def binary(bits):
+    return {code: sum(current for bit, current in enumerate(bits) if code >> bit & 1) for code in range(8, 256)}
+
+
+def test_superposition_of_binary_weights_is_exact():
+    bits = [LSB * (1 << bit) * (1 + 0.01 * (-1) ** bit) for bit in range(8)]
+    currents = binary(bits)
+    assert inl.superposed(currents)[173] == pytest.approx(currents[173])
+    difference, _, predicted = inl.superposition_difference(currents)
+    assert difference < 1e-9
+    assert max(map(abs, predicted.values())) > 0.5
+
+
+def test_superposition_misses_a_raised_code():
+    currents = ideal()
+    currents[100] += 0.5 * LSB
+    difference, code, _ = inl.superposition_difference(currents)
+    assert difference == pytest.approx(0.5)
+    assert code == 100
+
+
+def test_superposition_reads_the_bits_below_full_scale():
+    # lowering code 127 raises bit 7, which every code from 128 carries, and no other bit
+    currents = ideal()
+    currents[127] -= 1.0 * LSB
+    assert inl.superposed(currents)[128] == pytest.approx(128 * LSB + LSB)
+    assert inl.superposed(currents)[127] == pytest.approx(127 * LSB)
+
+
 def run_main(folder):
     environment = {"SIGNOFF_DIR": str(folder), "PATH": "/usr/bin:/bin"}
     return subprocess.run([sys.executable, "-m", "swale.inl"], cwd=Path(__file__).parent.parent,
@@ -89,6 +118,8 @@ def test_main_prints_the_figures(tmp_path):
     assert float(figures["inl_lsb"]) == pytest.approx(0.5, rel=1e-4)
     assert float(figures["dnl_lsb"]) == pytest.approx(0.5, rel=1e-4)
     assert float(figures["lsb_ua"]) == pytest.approx(1.25, rel=1e-6)
+    assert float(figures["superposition_difference_lsb"]) == pytest.approx(0.5, rel=1e-4)
+    assert float(figures["inl_superposition_lsb"]) == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("name", ["dac_inl_short.txt", "dac_inl_garbled.txt"])
@@ -102,13 +133,13 @@ def test_main_fails_without_a_file(tmp_path):
 
 
 # ==============================================================================
-# Code sweep of benches/dac_inl.sp
+# Code sweep of benches/dac_inl_sweep.sp
 # ==============================================================================
 
 SWEEP_PARTS = (".func", "vstep", "bcode", "rcode", "btie", "brep")
 
 
-BENCH = Path(__file__).parent.parent / "benches" / "dac_inl.sp"
+BENCH = Path(__file__).parent.parent / "benches" / "dac_inl_sweep.sp"
 
 
 def sweep_table(tmp_path):
@@ -142,3 +173,31 @@ def test_sweep_frees_idac_at_every_measured_code(tmp_path):
         assert code == held
         assert replica == pytest.approx(-held * 1.25e-6, rel=1e-9)
         assert tie == (pytest.approx(0.0, abs=1e-15) if phase == 2 else pytest.approx(-1.0, rel=1e-6))
+
+
+# ==============================================================================
+# Table of the full sweep
+# ==============================================================================
+
+def collect(folder):
+    script = Path(__file__).parent.parent / "scripts" / "collect_inl_sweep.py"
+    return subprocess.run([sys.executable, str(script), str(folder)], capture_output=True, text=True)
+
+
+def test_sweep_table_has_a_row_a_sample_in_order(tmp_path):
+    for sample in (10, 2):
+        (tmp_path / f"tt_sample_{sample}").mkdir()
+        (tmp_path / f"tt_sample_{sample}" / "dac_inl.txt").write_text((CASES / "dac_inl_bent.txt").read_text())
+    done = collect(tmp_path)
+    assert done.returncode == 0
+    lines = done.stdout.splitlines()[1:]
+    assert [int(line.split()[0]) for line in lines] == [2, 10]
+    assert [float(word) for word in lines[0].split()[1:4]] == [0.5, 0.0, 0.5]
+    assert int(lines[0].split()[4]) == 100
+
+
+def test_sweep_table_fails_on_a_garbled_or_missing_sample(tmp_path):
+    assert collect(tmp_path).returncode != 0
+    (tmp_path / "tt_sample_1").mkdir()
+    (tmp_path / "tt_sample_1" / "dac_inl.txt").write_text((CASES / "dac_inl_garbled.txt").read_text())
+    assert collect(tmp_path).returncode != 0

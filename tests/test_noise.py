@@ -4,34 +4,16 @@
 
 import pytest
 
-from swale import noise
-
-WRNODEV = """* Intermediate Transient Solution
-* Circuit: * noise bench
-* Recorded at simulation time: 0
-.ic v(vdd) = 3
-.ic v(xsteer.np1) = 1.81547
-.ic v(vcmnode) = -0.0125
-"""
-
-
-def test_ic_lines_become_nodesets():
-    lines = noise.nodeset(WRNODEV).splitlines()
-    assert lines == [".nodeset v(vdd)=3", ".nodeset v(xsteer.np1)=1.81547", ".nodeset v(vcmnode)=-0.0125"]
-
-
-def test_garbled_line_fails():
-    with pytest.raises(ValueError):
-        noise.nodeset(WRNODEV + ".ic v(rep) 1.5\n")
-    with pytest.raises(ValueError):
-        noise.nodeset(WRNODEV + ".ic v(rep) = one\n")
-
-
-def test_empty_file_fails():
-    with pytest.raises(ValueError):
-        noise.nodeset("* Recorded at simulation time: 0\n")
-
+from swale import ngspice, noise
 
 def test_missing_environment_fails():
     with pytest.raises(SystemExit):
         noise.settings_from({"SIGNOFF_DIR": "/tmp"})
+
+
+def test_operating_point_hands_every_node_to_the_noise_run(tmp_path):
+    (tmp_path / "nodes.txt").write_text(".ic v(vdd) = 3.3\n.ic v(xbias.du) = 2.4\n")
+    text = noise.DECK.format(name="noise", options="", nodeset=ngspice.nodesets((tmp_path / "nodes.txt").read_text()),
+                             control=noise.NOISE, header="h", netlist="n", root="r", folder=tmp_path)
+    assert ".nodeset v(xbias.du)=2.4" in text
+    assert ".options klu" not in text

@@ -1,6 +1,6 @@
-dac_inl  untrimmed DAC transfer through the pump sources
+dac_inl_sweep  untrimmed DAC transfer through the pump sources, every code
 * ------------------------------------------------------------------------------
-* dac_inl.sp  untrimmed DAC sweep over codes 8 to 255
+* dac_inl_sweep.sp  untrimmed DAC sweep over codes 8 to 255
 * ------------------------------------------------------------------------------
 
 .include ../circuits/swale_dac.spice
