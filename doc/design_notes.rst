@@ -201,7 +201,7 @@ itself stopped with a time step too small, because the bias block's Newton
 path had moved. A nodeset of rep and vcm at half the supply now takes every
 case at ss_cold and ff_hot and the nominal case at tt straight to the
 operating point (7 s against 72 s for the failure). The sink and source cases
-at tt still pass through the fallback.
+now start from the nominal point's node voltages (note 3.5).
 
 1.19 DC code sweep of the DAC
 -----------------------------
@@ -311,6 +311,20 @@ The dummies act on only a small part of the edge charge, so the charge does
 not come from the switch channels. A smaller gate swing on the switches is
 the next step.
 
+3. Cost of sign-off
+===================
+
+The sign-off run is budgeted as its user time over the user time of
+`../shared/tools/yardstick` on the same idle machine, because hosts differ in
+speed by two times or more. A clean-clone run of commit 99b2498 read 389
+CPU-minutes on an 8-core host, about 1100 yardsticks. Each saving below
+keeps every row's corners, samples and conditions. Figures before and after
+come from runs of the old and new benches on the same samples, and the CPU
+times from runs that shared the machine with equal load.
+
+3.1 Earlier savings
+-------------------
+
 The CI budget has little margin. The first clean-clone run with the model,
 the logic and the startup samples took 29 min 21 s on 8 cores and 212
 CPU-minutes, over the 200 allowed. Four changes took it back. loop_gain's
@@ -336,3 +350,172 @@ clean-clone run of commit 842b57d then took 25 min 33 s and 190
 CPU-minutes, with every figure unchanged at the precision of the datasheet.
 The balance bench is still two fifths of CI, and the host's spread alone is
 larger than the margin.
+
+3.2 Warm operating points
+-------------------------
+
+A cold operating point of a pump deck goes through dynamic gmin stepping,
+about 1200 Newton steps over the 1052 devices of the extracted array, 14 s on
+an idle core. With a .nodeset of every node of the same state the same point
+takes about 15 steps. ngspice reads nodesets only with the netlist, so a
+bench that wants them solves one point cold, writes its node voltages and
+runs a second deck (swale/ngspice.py, warm_nodesets). Two traps were met. A
+nodeset on a node that KLU holds no diagonal entry for stops ngspice ("needed
+element doesn't exist in the matrix", then "out of memory" for every
+analysis): the VCM divider's du and dl, joined only by rppd, and nodes held
+only by sources. And a state that differs in UP, DN, baltrim or the code, or
+in fstrim across the step from 7 to 8 where all four bits turn over, makes
+Newton miss, and the point falls back to gmin stepping at a little more than
+the cost of a cold one. A floating node whose nodeset came from a loaded deck
+does the same. The full-scale searches were tried warm. Run beside the cold
+search on the same samples, four ss_cold runs of fs_trim took 537
+CPU-seconds against 756, and four ff_hot runs took 554 against 455, because
+the fast dies trim below code 8. The searches therefore stay in one cold run,
+and the warm start is kept where the state is the same, in the replica loop
+(note 3.5).
+
+3.3 INL through the model
+-------------------------
+
+The dac_inl bench stepped every code from 8 to 255 in a .dc sweep, about 5
+CPU-minutes a sample on a loaded host, ten samples at tt. It now solves nine
+points of the pin table of the model bench (code 255, and code 255 with each
+bit cleared), takes each bit's current as the drop that clearing it gives,
+and computes the endpoint INL of codes 8 to 255 through swale.model, in about
+one CPU-minute. The full sweep is kept as `make inl-sweep` (benches/
+dac_inl_sweep.sp), which also computes superposition from the sweep's own
+points of the same sample, and its superposition figures equal those of the
+new bench on all ten samples. The sweep reads 0.106 LSB to 0.283 LSB and
+superposition 0.031 LSB to 0.159 LSB. The largest difference over the codes
+is 0.012 LSB to 0.241 LSB, over 0.15 LSB on samples 1, 3 and 7, and largest
+at mid codes, where the swept INL bows down by about 0.2 LSB. Bits taken at
+full scale cannot see a current that depends on how many units are on, which
+is the likely source. The inl row keeps 1.2 LSB of margin by either method.
+The sweeps configuration holds the difference to 0.15 LSB, a tenth of the
+limit, as the project's own row inl_superposition, which stands in
+signoff/pending. A model that also takes the bits at a low code could follow
+the bow.
+
+3.4 Balance bench
+-----------------
+
+Each run searched the full-scale trim (four cold points), solved the two held
+points, ran a check train at code 255 and 3.3 V and 27 C, corrected the trim
+from it where needed, and ran a three-pair train at code 255 and a
+three-pair train with single pulses at code 8 at the corner. The check train
+never moved the code: its share was 0.06 % to 0.114 % on the first two
+samples at tt and ss_cold, and the largest at tt in the last sign-off run was
+0.16 %, against the 0.25 % that moves the code by one step. It is dropped, and the trim comes from the held points alone, as a
+tester would set it. At code 255 the net charge of the first pair is within
+0.001 % of a pulse of that of the third (tt sample 1), so the code-255 train
+stops after one pair. On the first two samples at each corner net255_pct
+moved by at most 0.0008 points, against a tenth of its margin of 0.084. At code 8 the single pulses were tried after one pair instead of three,
+and dn8_abs_pct moved by up to 0.09 points (up8_abs_pct by 0.03), more than a
+tenth of the margin of pulse8_abs_up, because the servo has not settled after
+so few pulses. The code-8 train is therefore unchanged, and every code-8
+figure of those six runs is the same to six digits, baltrim too. The two held
+points share one run. A 2 ns largest
+step in the code-8 train halved its time points, but each point took more
+Newton steps, the run time stayed within 4 %, and qup and qdn moved by 0.08 %,
+so it was not kept.
+
+3.5 Replica loop bench
+----------------------
+
+The replica_loop bench now runs ngspice twice (swale/replica_loop.py). The
+first run finds the nominal operating point from cold, with the nodeset of
+rep and vcm of note 1.18, and writes every node voltage with wrnodev. The
+second run holds the nominal, sink and source cases with those voltages as
+.nodeset, so each op, ac and tran reaches its operating point in a few Newton
+steps without gmin stepping. Before, every analysis solved its operating
+point from cold. At tt the op, ac and tran of the sink and source cases each
+went through gmin stepping, source stepping and the transient fallback, and a
+run took 12.7 CPU-minutes. At ss_cold and ff_hot all nine points went through
+dynamic gmin stepping in 2.4 to 3.9 CPU-minutes. A run now takes about 2
+CPU-minutes at every corner. vgx is left out of the nodesets, because a node
+joined only to voltage sources has no diagonal entry under KLU. Newton from a
+nodeset stops within reltol, which at 1e-4 left xrep.x 60 uV from its settled
+value in the sink case, and the transient reported this as drift. The op and
+ac of each case are therefore solved at reltol 1e-6, and the transient keeps
+the sign-off tolerance. The phase margins moved by at most 0.0001 degrees and
+the REP offsets by at most 0.1 uV. The largest drift fell from 10 uV at tt,
+which was the resolution of wrnodev after the fallback, to 0.001 uV, and it
+stays below 0.003 uV at ss_cold and ff_hot.
+
+3.6 Loop gain bench
+-------------------
+
+The loop_gain bench took 560 to 760 CPU-seconds a corner, the spread coming
+from the load of the host. Each of its four transients started from a cold
+operating point, which dynamic gmin stepping found in 1350 to 1800 Newton
+steps. It then took about 1300 time points, three quarters of them within a
+nanosecond of one of the sixteen pulse edges. The deck now sets reltol=1e-3
+for itself, which halves the time points of each transient. It also sets
+itl2=15, which ends a gmin step that has not converged after 15 iterations in
+place of 50 and cuts the Newton steps of the operating points by 40 % to
+50 %. Limits of 10 and 20 were slower. The code pins are set with alter in
+place of alterparam and reset, so the circuit is parsed once instead of five
+times. Run beside the previous deck on the same host, the bench took 281
+CPU-seconds against 624 at tt, 305 against 658 at ss_cold and 239 against
+559 at ff_hot, and every transient completed. No charge moved by more than
+0.09 % (code 32 at ff_hot), and the operating points were the same to every
+digit that wrnodev writes. transfer_typical moved by +0.009 points.
+gain_flatness moved by -0.015 points at tt, +0.044 points at ss_cold and
++0.071 points at ff_hot, where it now reads 0.74 %, against a tenth of its
+margin of 0.23 points. Nodesets from the operating point at code 128 did not
+shorten the one at code 32 (1838 Newton steps against 1803 cold), because the
+units that the code switches start on the wrong side, so the four operating
+points are still found cold. method=trap would save about a quarter more of
+each transient, but it moved gain_flatness by -0.055 points at ff_hot and was
+run at that corner alone, so gear is kept.
+
+3.7 Replica node train
+----------------------
+
+rep_train averaged REP over the last four of seven 10 MHz cycles. The cycle
+mean settles within 0.05 mV by the third pulse, so the fourth cycle alone is
+now read and the transient stops at 420 ns instead of 720 ns. rep_offset_255
+moved from 0.182 mV, 0.185 mV and 0.165 mV to 0.176 mV, 0.180 mV and 0.158 mV
+at tt, ss_cold and ff_hot, against a margin of 9.8 mV.
+
+3.8 Slow process at 85 C
+------------------------
+
+The project rows at ss, 3.0 V and 85 C ran fs_trim and balance on their own,
+five samples each, and each run trimmed the same die as the ss_cold run of the
+same sample again. The ss_cold runs of both benches now also measure their
+trimmed die at 85 C, at the corner's supply and passives, and the rows read
+those figures. On the first two ss_cold samples every figure at 85 C is the
+same as in the separate runs to six digits (fs_trimmed_ss_hot -0.198523 % and
+-0.0218316 %, balance_255_ss_hot 0.0803861 % and 0.0732846 %, balance_8_ss_hot
+0.927773 % and 0.842979 %), and CI runs ten runs fewer.
+
+3.9 Shorter gmin steps
+----------------------
+
+The loop_gain finding of note 3.6 holds for every deck of operating points
+and DC sweeps: with itl2=15 the cold full-scale point at tt took 742 Newton
+steps against 1216, and its current moved by 2e-10 of itself. The held
+balance points moved by under 1e-9 of themselves, and the dac_inl figures
+of two ss_cold samples did not move in their six digits. These decks now set
+it in their control lines (swale/ngspice.py, SHORT_GMIN_STEPS). The trains
+keep the default. With itl2=15 their starting points moved within tolerance,
+and the single DN pulse of the code-8 train of ss_cold sample 2 moved by
+0.02 fC, 0.04 points of dn8_abs_pct, which is more than a tenth of the margin
+of pulse8_abs_up. This shows that the single-pulse figures also carry about
+that much numerical scatter at reltol=1e-4.
+
+3.10 Smaller savings
+--------------------
+
+The model bench sweeps its pin table once where the corner is the trim
+condition (tt), where it swept the same table twice. windup and loop_gain
+set the code through the pin sources with alter instead of alterparam, because
+each reset parses the whole circuit again (about 8 s). The balance, noise and
+model benches share one ngspice runner (swale/ngspice.py), which reports the
+simulator's own errors ahead of the measures that they leave empty.
+
+3.11 Result
+-----------
+
+RESULT_NOTE

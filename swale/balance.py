@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 """Finds baltrim at code 255, 3.3 V and 27 C on one mismatch sample, then
 measures the net differential charge per cycle at codes 255 and 8 at the
-corner, with equal 5 ns UP and DN pulses.
+corner, with equal 5 ns UP and DN pulses, and at a cold corner also at 85 C.
 
 The trim is interpolated from two operating points with UP and DN both held
 on, which give the net current of an overlap without its edge charge, as a
@@ -104,9 +104,11 @@ def deck(settings, name, code, baltrim, fstrim, vdd, temp, drive, control):
         drive=drive, control=control)
 
 
-def corner_train(settings, code, baltrim, fstrim):
-    """Net charge of the last pair at the corner and, at code 8, the single UP and DN pulse charges."""
-    vdd, temp = settings["vdd"], settings["temp"]
+def corner_train(settings, code, baltrim, fstrim, temp=None):
+    """Net charge of the last pair at the corner, or at temp on its supply, and at code 8 the single UP
+    and DN pulse charges."""
+    vdd = settings["vdd"]
+    temp = settings["temp"] if temp is None else temp
     single = code == 8
     pairs = PAIRS_8 if single else PAIRS_255
     up = pairs + ([SINGLE_UP] if single else [])
@@ -115,13 +117,14 @@ def corner_train(settings, code, baltrim, fstrim):
     stop = SINGLE_DOWN + 100 if single else pairs[-1] + 100
     singles = SINGLE.format(up=SINGLE_UP - 5, down=SINGLE_DOWN - 5, stop=SINGLE_DOWN + 95) if single else ""
     control = TRAIN.format(stop=stop, start=pairs[-1] - 5, end=pairs[-1] + 95, single=singles)
-    name = f"corner{code}"
+    name = f"corner{code}" if temp == settings["temp"] else f"hot{code}"
     return ngspice.run(deck(settings, name, code, baltrim, fstrim, vdd, temp, drive, control), settings["folder"], name)
 
 
 def overlap_shares(settings, fstrim):
     """Net shares of a 5 ns overlap at code 255, 3.3 V and 27 C, at both interpolation codes."""
-    control = "".join(OVERLAP.format(bits=balance_bits(trim, TRIM_VDD), trim=trim) for trim in (TRIM_LOW, TRIM_HIGH))
+    control = ngspice.SHORT_GMIN_STEPS + "\n" + "".join(OVERLAP.format(bits=balance_bits(trim, TRIM_VDD), trim=trim)
+                                                        for trim in (TRIM_LOW, TRIM_HIGH))
     # A changed trim or DN turns logic over, and Newton misses the point from
     # the full-scale search's node voltages, so these runs start cold.
     text = deck(settings, "held", 255, TRIM_LOW, fstrim, TRIM_VDD, TRIM_TEMP, HELD.format(vdd=TRIM_VDD), control)
@@ -166,21 +169,33 @@ def measure(settings):
     """Both trims as production sets them, then the trains at the corner."""
 
     # full-scale trim
-    fstrim, _ = fs_trim.find_code(settings)
+    fstrim = fs_trim.find_code(settings)
 
     # balance trim at code 255, 3.3 V and 27 C
     held = overlap_shares(settings, fstrim)
     trim, slope = pick_trim(held[TRIM_LOW], held[TRIM_HIGH])
 
-    # the corner
-    full = corner_train(settings, 255, trim, fstrim)
-    low = corner_train(settings, 8, trim, fstrim)
+    # the corner, and a cold corner's die again at 85 C
+    figures = {"baltrim": trim, "fstrim": fstrim, "trim_slope_pct": slope}
+    temperatures = [(settings["temp"], "")]
+    if settings["temp"] < TRIM_TEMP:
+        temperatures.append((fs_trim.HOT, "_hot"))
+    for temp, suffix in temperatures:
+        figures |= trains(settings, trim, fstrim, temp, suffix)
+    return figures
+
+
+def trains(settings, trim, fstrim, temp, suffix=""):
+    """Figures of the code-255 and code-8 trains at one temperature, suffix before each unit."""
+    full = corner_train(settings, 255, trim, fstrim, temp)
+    low = corner_train(settings, 8, trim, fstrim, temp)
     charge8 = 8 * UNIT * WIDTH
-    return {"baltrim": trim, "fstrim": fstrim, "trim_slope_pct": slope,
-            "net255_pct": abs(share_pct(full["net"], 255)), "net8_pct": abs(share_pct(low["net"], 8)),
-            "up8_abs_pct": (low["qup"] / charge8 - 1) * 100, "dn8_abs_pct": (-low["qdn"] / charge8 - 1) * 100,
-            "servo255_mv": abs(full["nctl_v"] - full["rep_v"]) * 1e3,
-            "servo8_mv": abs(low["nctl_v"] - low["rep_v"]) * 1e3}
+    return {f"net255{suffix}_pct": abs(share_pct(full["net"], 255)),
+            f"net8{suffix}_pct": abs(share_pct(low["net"], 8)),
+            f"up8_abs{suffix}_pct": (low["qup"] / charge8 - 1) * 100,
+            f"dn8_abs{suffix}_pct": (-low["qdn"] / charge8 - 1) * 100,
+            f"servo255{suffix}_mv": abs(full["nctl_v"] - full["rep_v"]) * 1e3,
+            f"servo8{suffix}_mv": abs(low["nctl_v"] - low["rep_v"]) * 1e3}
 
 
 if __name__ == "__main__":

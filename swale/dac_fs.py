@@ -62,7 +62,7 @@ def drops(corner):
     return DROPS[corner]
 
 
-def deck(settings, control, nodesets=""):
+def deck(settings, control):
     bench = BENCH.format(rule=RULE, trim_vdd=fs_trim.TRIM_VDD, drop=settings["drops"][0],
                          code_pins=fs_trim.code_pins(), trim_bits=fs_trim.trim_bits())
     return "\n".join([
@@ -74,7 +74,6 @@ def deck(settings, control, nodesets=""):
         ".options klu",
         "",
         bench,
-        nodesets,
         ".control",
         control,
         ".endc",
@@ -83,13 +82,24 @@ def deck(settings, control, nodesets=""):
     ])
 
 
+def control_text(settings):
+    """The trim search at 3.3 V and 27 C, then the corner with idac at the corner's level."""
+    return "\n".join([
+        fs_trim.search_text(CURRENT),
+        f"alter vlevel dc={settings['drops'][1]}",
+        fs_trim.corner_text(settings, CURRENT),
+    ])
+
+
 # ==============================================================================
 # Runs
 # ==============================================================================
 
 def trim_and_measure(settings):
-    """The trim search at 3.3 V and 27 C, then the corner with idac at the corner's level."""
-    return fs_trim.trim_and_measure(settings, deck, CURRENT, f"alter vlevel dc={settings['drops'][1]}\n")
+    """Search and corner in one process, so that the sample is kept."""
+    values = ngspice.run(deck(settings, control_text(settings)), settings["folder"], "dac_fs")
+    values["fstrim"] = fs_trim.check_code(values["fstrim"])
+    return values
 
 
 def settings_from(environment):

@@ -14,7 +14,6 @@ CODES = range(16)
 TRIM_VDD, TRIM_TEMP = 3.3, 27.0
 FIRST_RATIO, STEP_RATIO = 0.92, 0.01
 PUMP_CURRENT = "(i(vmp) - i(vmn))/2"
-NODES = "nominal.ic"
 
 RULE = "* " + "-" * 78
 
@@ -64,27 +63,17 @@ rbal3  vdd   baltrim3 1k
 {trim_bits}
 """
 
-# The nominal code is simulated first, alone, and its node voltages are handed
-# to every later operating point as nodesets. The trim is linear in the code,
-# so the code is estimated from the nominal run and only that code and its two
-# neighbours are simulated. Each is an operating point rather than a step of a
-# transient, because vbn carries the gate area of the whole array and takes
-# microseconds to settle.
-NOMINAL_POINT = """\
+# The trim is linear in the code, so the code is estimated from the nominal
+# run and only that code and its two neighbours are simulated.  Each is an
+# operating point rather than a step of a transient, because vbn carries the
+# gate area of the whole array and takes microseconds to settle.
+SEARCH = """\
+{short_gmin_steps}
 option temp={trim_temp}
 alter vsup dc={trim_vdd}
 {nominal_bits}
 op
-let ifs_nominal = {current}
-let idac_drop_nominal_v = v(vdd) - v(idac)
-print ifs_nominal idac_drop_nominal_v
-wrnodev {nodes}
-"""
-
-SEARCH = """\
-option temp={trim_temp}
-alter vsup dc={trim_vdd}
-let ifs = {ifs_nominal}
+let ifs = {current}
 let guess = nint((({first_ratio} + {step_ratio}*{nominal})*{target}/ifs - {first_ratio})/{step_ratio})
 if guess < {low}
   let guess = {low}
@@ -93,7 +82,7 @@ if guess > {high}
   let guess = {high}
 end
 let miss = abs(ifs - {target})
-let drop = {drop_nominal}
+let drop = v(vdd) - v(idac)
 set guess = "$&guess"
 set best = {nominal}
 set best_miss = "$&miss"
@@ -130,15 +119,21 @@ option temp={temp}
 alter vsup dc={vdd}
 {nominal_bits}
 op
-let ifs_untrimmed_ua = {current}*1e6
-print ifs_untrimmed_ua
+let ifs_untrimmed{suffix}_ua = {current}*1e6
+print ifs_untrimmed{suffix}_ua
 {trimmed_bits}
 op
-let ifs_ua = {current}*1e6
-let error_pct = 100*(ifs_ua*1e-6/{target} - 1)
-let idac_drop_v = v(vdd) - v(idac)
-print ifs_ua error_pct idac_drop_v
+let ifs{suffix}_ua = {current}*1e6
+let error{suffix}_pct = 100*(ifs{suffix}_ua*1e-6/{target} - 1)
+let idac_drop{suffix}_v = v(vdd) - v(idac)
+print ifs{suffix}_ua error{suffix}_pct idac_drop{suffix}_v
 """
+
+# Slow transistors at 85 C and the low supply need the most source headroom,
+# and no locked corner has that crossing. A cold corner's run therefore also
+# measures its die at 85 C, at the corner's own supply and passives, which
+# saves a second trim search on the same die.
+HOT = 85.0
 
 
 def trim_bits():
@@ -162,7 +157,7 @@ def hold_bits(code, vdd):
     return "\n".join(lines)
 
 
-def deck(settings, control, nodesets=""):
+def deck(settings, control):
     pump_stage = PUMP_STAGE.format(rule=RULE, root=settings["root"], supply=TRIM_VDD)
     bench = BENCH.format(rule=RULE, pump_stage=pump_stage, trim_vdd=TRIM_VDD, code_pins=code_pins(),
                          trim_bits=trim_bits())
@@ -174,7 +169,6 @@ def deck(settings, control, nodesets=""):
         ".options klu",
         "",
         bench,
-        nodesets,
         ".control",
         control,
         ".endc",
@@ -183,27 +177,27 @@ def deck(settings, control, nodesets=""):
     ])
 
 
-def nominal_text(nodes=NODES, current=PUMP_CURRENT):
-    """Control lines of the nominal code at 3.3 V and 27 C, which write every node voltage to nodes."""
-    return NOMINAL_POINT.format(trim_temp=TRIM_TEMP, trim_vdd=TRIM_VDD, nominal_bits=hold_bits(NOMINAL, TRIM_VDD),
-                                current=current, nodes=nodes)
-
-
-def search_text(nominal, current=PUMP_CURRENT):
-    """Control lines of the search at 3.3 V and 27 C from the figures of the nominal run."""
+def search_text(current=PUMP_CURRENT):
+    """Control lines of the search at 3.3 V and 27 C; current is the expression of the full-scale current."""
     candidates = [CANDIDATE.format(offset=offset, target=TARGET, current=current, nominal=NOMINAL,
                                    bits=hold_bits("$candidate", TRIM_VDD).replace("\n", "\n  "))
                   for offset in (-1, 0, 1)]
-    return SEARCH.format(trim_temp=TRIM_TEMP, trim_vdd=TRIM_VDD, first_ratio=FIRST_RATIO, step_ratio=STEP_RATIO,
-                         nominal=NOMINAL, target=TARGET, ifs_nominal=repr(nominal["ifs_nominal"]),
-                         drop_nominal=repr(nominal["idac_drop_nominal_v"]), low=CODES[1], high=CODES[-2],
-                         candidates="".join(candidates))
+    return SEARCH.format(short_gmin_steps=ngspice.SHORT_GMIN_STEPS, trim_temp=TRIM_TEMP, trim_vdd=TRIM_VDD,
+                         nominal_bits=hold_bits(NOMINAL, TRIM_VDD),
+                         first_ratio=FIRST_RATIO, step_ratio=STEP_RATIO, nominal=NOMINAL, target=TARGET,
+                         current=current, low=CODES[1], high=CODES[-2], candidates="".join(candidates))
 
 
-def corner_text(settings, current=PUMP_CURRENT):
-    return CORNER.format(temp=settings["temp"], vdd=settings["vdd"], target=TARGET, current=current,
-                         nominal_bits=hold_bits(NOMINAL, settings["vdd"]),
+def corner_text(settings, current=PUMP_CURRENT, temp=None, suffix=""):
+    """Control lines of the untrimmed and trimmed current at the corner, or at temp on its supply."""
+    return CORNER.format(temp=settings["temp"] if temp is None else temp, vdd=settings["vdd"], target=TARGET,
+                         current=current, suffix=suffix, nominal_bits=hold_bits(NOMINAL, settings["vdd"]),
                          trimmed_bits=hold_bits("$best", settings["vdd"]))
+
+
+def hot_text(settings, current=PUMP_CURRENT):
+    """The same at 85 C when the corner is a cold one, else nothing."""
+    return corner_text(settings, current, HOT, "_hot") if settings["temp"] < TRIM_TEMP else ""
 
 
 # ==============================================================================
@@ -217,25 +211,16 @@ def check_code(value):
     return code
 
 
-def nominal_point(settings, make_deck=deck, current=PUMP_CURRENT):
-    """The cold run of the nominal code, which leaves its node voltages in the folder for the warm runs."""
-    return ngspice.run(make_deck(settings, nominal_text(NODES, current)), settings["folder"], "fs_nominal")
-
-
 def find_code(settings):
-    """The trim code that brings code 255 nearest to 318.75 uA at 3.3 V and 27 C, and the nominal run."""
-    nominal = nominal_point(settings)
-    nodesets = ngspice.warm_nodesets(settings["folder"] / NODES)
-    values = ngspice.run(deck(settings, search_text(nominal), nodesets), settings["folder"], "fs_search")
-    return check_code(values["fstrim"]), nominal
+    """The trim code that brings code 255 nearest to 318.75 uA at 3.3 V and 27 C."""
+    values = ngspice.run(deck(settings, search_text()), settings["folder"], "fs_search")
+    return check_code(values["fstrim"])
 
 
-def trim_and_measure(settings, make_deck=deck, current=PUMP_CURRENT, before_corner=""):
-    """Search at 3.3 V and 27 C, then measure at the corner; every run after the first starts warm."""
-    nominal = nominal_point(settings, make_deck, current)
-    nodesets = ngspice.warm_nodesets(settings["folder"] / NODES)
-    control = search_text(nominal, current) + before_corner + corner_text(settings, current)
-    values = ngspice.run(make_deck(settings, control, nodesets), settings["folder"], "fs_trim")
+def trim_and_measure(settings, after_corner=""):
+    """Search at 3.3 V and 27 C, then measure at the corner, in one process so that the sample is kept."""
+    control = search_text() + corner_text(settings) + after_corner
+    values = ngspice.run(deck(settings, control), settings["folder"], "fs_trim")
     values["fstrim"] = check_code(values["fstrim"])
     return values
 
@@ -248,17 +233,17 @@ def settings_from(environment):
 
 def main():
     settings = settings_from(os.environ)
+    suffixes = ("", "_hot") if settings["temp"] < TRIM_TEMP else ("",)
     try:
-        values = trim_and_measure(settings)
+        values = trim_and_measure(settings, hot_text(settings))
+        lines = [f"fstrim = {values['fstrim']}", f"ifs_trim_ua = {values['ifs_trim_ua']:.6g}",
+                 f"idac_drop_trim_v = {values['idac_drop_trim_v']:.6g}"]
+        for suffix in suffixes:
+            for name in (f"ifs_untrimmed{suffix}_ua", f"ifs{suffix}_ua", f"error{suffix}_pct", f"idac_drop{suffix}_v"):
+                lines.append(f"{name} = {values[name]:.6g}")
     except (ngspice.SimulationError, KeyError) as error:
         sys.exit(f"fs_trim: {error}")
-    print(f"fstrim = {values['fstrim']}")
-    print(f"ifs_trim_ua = {values['ifs_trim_ua']:.6g}")
-    print(f"ifs_untrimmed_ua = {values['ifs_untrimmed_ua']:.6g}")
-    print(f"ifs_ua = {values['ifs_ua']:.6g}")
-    print(f"error_pct = {values['error_pct']:.6g}")
-    print(f"idac_drop_trim_v = {values['idac_drop_trim_v']:.6g}")
-    print(f"idac_drop_v = {values['idac_drop_v']:.6g}")
+    print("\n".join(lines))
     return 0
 
 

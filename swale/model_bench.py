@@ -107,6 +107,7 @@ xrep_steer idacr vdd 0 0 0 0 vdd vgr vgr vgr vgr ibr vdd 0 swale_steer
 .save all {legs}
 
 .control
+{short_gmin_steps}
 {sweeps}let rows = {rows}
 print rows
 .endc
@@ -134,7 +135,7 @@ def deck(settings, rows, sweeps):
         pins="\n".join(pins), replica=steps(rows, lambda row: nominal_current(row, settings["iref"])),
         sweeps="".join(SWEEP.format(temp=temp, vdd=vdd, file=file, last=3 * len(rows) - 1, legs=" ".join(LEG_CURRENTS))
                        for temp, vdd, file in sweeps),
-        rows=len(rows), legs=" ".join(LEG_CURRENTS))
+        rows=len(rows), legs=" ".join(LEG_CURRENTS), short_gmin_steps=ngspice.SHORT_GMIN_STEPS)
 
 
 # ==============================================================================

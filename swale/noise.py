@@ -25,7 +25,8 @@ DECK = """noise bench, {name}
 .end
 """
 
-OPERATING_POINT = """op
+OPERATING_POINT = """{short_gmin_steps}
+op
 wrnodev {nodes}
 let vdd_v = v(vdd)
 let nctl_v = v(nctl)
@@ -46,9 +47,9 @@ def settings_from(environment):
 def measure(settings):
     """Operating point with KLU, then .noise from it; returns the figures of both runs."""
     nodes = settings["folder"] / "nodes.txt"
-    point = ngspice.run(DECK.format(name="operating point", options=".options klu", nodeset="",
-                                    control=OPERATING_POINT.format(nodes=nodes), **settings),
-                        settings["folder"], "noise_op")
+    control = OPERATING_POINT.format(nodes=nodes, short_gmin_steps=ngspice.SHORT_GMIN_STEPS)
+    point = ngspice.run(DECK.format(name="operating point", options=".options klu", nodeset="", control=control,
+                                    **settings), settings["folder"], "noise_op")
     if not nodes.is_file():
         raise ngspice.SimulationError(f"{nodes} was not written")
     guess = ngspice.nodesets(nodes.read_text())

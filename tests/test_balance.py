@@ -68,3 +68,30 @@ def test_corner_trains_read_their_own_windows():
     assert "qup integ id from=395n to=495n" in low and "qdn integ id from=495n to=595n" in low
     assert ".param vdd=3.0 iref=1e-05 code=255 fstrim=11 baltrim=9" in full
     assert ".param vdd=3.0 iref=1e-05 code=8 fstrim=11 baltrim=9" in low
+
+
+def test_a_cold_corner_repeats_its_trains_at_85_c():
+    temperatures = []
+
+    def stand_in(settings, code, baltrim, fstrim, temp=None):
+        temperatures.append((code, temp))
+        charge = code * balance.UNIT * balance.WIDTH
+        return {"net": 0.01 * charge * (2 if temp == 85.0 else 1), "nctl_v": 1.6, "rep_v": 1.65,
+                "qup": 1.02 * charge, "qdn": -0.97 * charge}
+
+    originals = balance.fs_trim.find_code, balance.overlap_shares, balance.corner_train
+    balance.fs_trim.find_code = lambda settings: 9
+    balance.overlap_shares = lambda settings, fstrim: {4: -2.0, 12: 2.0}
+    balance.corner_train = stand_in
+    try:
+        cold = balance.measure({"vdd": 3.0, "temp": -40.0})
+        temperatures_cold = list(temperatures)
+        temperatures.clear()
+        hot = balance.measure({"vdd": 3.6, "temp": 85.0})
+    finally:
+        balance.fs_trim.find_code, balance.overlap_shares, balance.corner_train = originals
+    assert temperatures_cold == [(255, -40.0), (8, -40.0), (255, 85.0), (8, 85.0)]
+    assert temperatures == [(255, 85.0), (8, 85.0)]
+    assert cold["net255_pct"] == pytest.approx(1.0) and cold["net255_hot_pct"] == pytest.approx(2.0)
+    assert cold["up8_abs_pct"] == pytest.approx(2.0) and cold["dn8_abs_hot_pct"] == pytest.approx(-3.0)
+    assert "net255_hot_pct" not in hot and hot["baltrim"] == 8

@@ -15,17 +15,12 @@ ROOT = Path(__file__).parent.parent
 # The stand-in sinks a full-scale current from iout that scales with the
 # current into iref and the trim code, carries a gain error, rises by 1 % for
 # each volt across vdd to iout above 1.25 V and falls by 0.01 %/K below 27 C.
-# The 1 Gohm loads give each inner node the diagonal entry that KLU needs for
-# the nodesets of the warm runs, and carry no current that is measured.
 STAND_IN = """* stand-in DAC
 .subckt swale_dac iref code0 code1 code2 code3 code4 code5 code6 code7
 + fstrim0 fstrim1 fstrim2 fstrim3 iout vdd vss
 viref iref vss 0
 bcode code vss v=(v(fstrim0) + 2*v(fstrim1) + 4*v(fstrim2) + 8*v(fstrim3))/v(vdd)
 bon   on   vss v=(v(code0) + v(code1) + v(code2) + v(code3) + v(code4) + v(code5) + v(code6) + v(code7))/v(vdd)
-rlref iref vss 1g
-rlcod code vss 1g
-rlon  on   vss 1g
 bout  iout vss i=318.75u*{gain}*i(viref)/10u*v(on)/8*(0.92 + 0.01*v(code))*(1 + 0.01*(v(vdd, iout) - 1.25))*(1 + 1e-4*(temper - 27))
 .ends swale_dac
 """

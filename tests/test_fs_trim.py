@@ -31,12 +31,9 @@ rl3   fstrim3 0 1g
 
 def simulate(tmp_path, gain, vdd=3.0, temp=-40.0):
     corner = {"vdd": vdd, "temp": temp}
-    first = STAND_IN.format(gain=gain, bits=fs_trim.trim_bits(), control=fs_trim.nominal_text())
-    nominal = ngspice.run(first, tmp_path, "nominal")
-    nodesets = ngspice.warm_nodesets(tmp_path / fs_trim.NODES)
-    second = STAND_IN.format(gain=gain, bits=fs_trim.trim_bits() + "\n" + nodesets,
-                             control=fs_trim.search_text(nominal) + fs_trim.corner_text(corner))
-    return ngspice.run(second, tmp_path, "stand_in")
+    deck = STAND_IN.format(gain=gain, bits=fs_trim.trim_bits(),
+                           control=fs_trim.search_text() + fs_trim.corner_text(corner) + fs_trim.hot_text(corner))
+    return ngspice.run(deck, tmp_path, "stand_in")
 
 
 @pytest.mark.parametrize("gain, code", [(1 / 1.03, 11), (1 / 0.98, 6), (1.0, 8)])
@@ -53,6 +50,21 @@ def test_corner_is_measured_at_its_own_supply_and_temperature(tmp_path):
     assert values["ifs_ua"] == pytest.approx(trimmed, rel=1e-6)
     assert values["ifs_untrimmed_ua"] == pytest.approx(318.75 / 1.03 * drift, rel=1e-6)
     assert values["error_pct"] == pytest.approx(100 * (drift - 1), rel=1e-4)
+
+
+def test_a_cold_corner_also_reads_its_die_at_85_c(tmp_path):
+    values = simulate(tmp_path, 1 / 1.03, vdd=3.0, temp=-40.0)
+    drift = (1 + 0.01 * (3.0 - 3.3)) * (1 + 1e-4 * (85 - 27))
+    assert values["ifs_hot_ua"] == pytest.approx(318.75 * drift, rel=1e-6)
+    assert values["error_hot_pct"] == pytest.approx(100 * (drift - 1), rel=1e-4)
+    assert values["idac_drop_hot_v"] == pytest.approx(1.25 * (1 + 2e-3 * (85 - 27)), rel=1e-6)
+    assert values["error_pct"] != pytest.approx(values["error_hot_pct"])
+
+
+def test_warm_and_typical_corners_read_no_second_temperature():
+    assert fs_trim.hot_text({"vdd": 3.3, "temp": 27.0}) == ""
+    assert fs_trim.hot_text({"vdd": 3.6, "temp": 85.0}) == ""
+    assert "option temp=85.0" in fs_trim.hot_text({"vdd": 3.0, "temp": -40.0})
 
 
 def test_mirror_input_drop_is_read_at_trim_and_at_the_corner(tmp_path):
@@ -80,13 +92,6 @@ def test_a_bad_code_is_refused(value):
 def test_pump_pins_hold_every_code_bit_high():
     lines = fs_trim.code_pins().splitlines()
     assert [line.split()[1:] for line in lines] == [["vdd", f"code{bit}", "1k"] for bit in range(8)]
-
-
-def test_nominal_run_leaves_nodesets_for_the_search(tmp_path):
-    simulate(tmp_path, 1 / 1.03)
-    deck = (tmp_path / "stand_in.sp").read_text()
-    assert ".nodeset v(idac)=2.05" in deck
-    assert "op" not in fs_trim.search_text({"ifs_nominal": 3e-4, "idac_drop_nominal_v": 1.25}).split("\n")[:4]
 
 
 def test_missing_environment_stops():

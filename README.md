@@ -22,7 +22,8 @@ swale_ctrl, in SystemVerilog on the kit's 1.2 V cells, registers the code and
 both trims in the reference clock domain, clamps codes below 8 to 8 and
 applies a new code only between pump pulses. A Python model fitted to block
 runs at each corner gives the trim codes, the current error at every code,
-the in-band phase noise against N and the fractional spur.
+the INL of each sign-off sample from its bit currents, the in-band phase
+noise against N and the fractional spur.
 
 ```
  core: code_in, fstrim_in, baltrim_in --> swale_ctrl (1.2 V, ref clock; up, dn) --> level shifters --> static pins
@@ -53,7 +54,7 @@ pulse8_abs_dn, stands in signoff/pending.
 |---|---|---|---|---|
 | fs_trimmed, trimmed full scale against 318.75 uA | +-3 % | -0.52 % | ss_cold, 5 samples a corner | met |
 | fs_trimmed_dac, DAC alone, drawn and extracted array | +-3 % | +0.49 % | ff_hot, 5 samples a corner | met |
-| inl, untrimmed endpoint INL, codes 8 to 255 | 1.5 LSB | 0.28 LSB | tt, 10 samples | met |
+| inl, untrimmed endpoint INL, codes 8 to 255, from the bit currents through the model | 1.5 LSB | 0.16 LSB | tt, 10 samples | met |
 | balance_255, net charge per cycle at code 255 | 1 % | 0.16 % | tt, 5 samples a corner | met |
 | balance_8, net charge per cycle at code 8 | 3 % | 1.27 % | ss_cold, 5 samples a corner | met |
 | pulse_up_8 / pulse_dn_8, 5 ns pulse against the DC code-8 current | +-5 % | +2.77 % / +2.77 % | ff_hot | met |
@@ -62,8 +63,8 @@ pulse8_abs_dn, stands in signoff/pending.
 | noise, i_d at 1 MHz, code 255, both switches on (.noise estimate) | 15 pA/rtHz | 4.34 pA/rtHz | ff_hot | met |
 | power, whole circuit at code 255 | 11 mW | 8.95 mW | tt | met |
 | model_fs, model against transistors, trimmed full scale | +-2 % | +0.034 % | ss_cold | met |
-| transfer_typical, whole circuit, 8 UP pulses at code 128 | +-5 % | -1.34 % | tt | met |
-| gain_flatness, codes 32 to 255 | 3 % | 0.67 % | ff_hot | met |
+| transfer_typical, whole circuit, 8 UP pulses at code 128 | +-5 % | -1.33 % | tt | met |
+| gain_flatness, codes 32 to 255 | 3 % | 0.74 % | ff_hot | met |
 | ota_stability, cmfb_stability, servo_stability, replica_stability | 45 deg | 84.3, 62.1, 74.7, 78.9 deg | ff_hot | met |
 | startup, common modes within 50 mV after the supply ramp (nominal die) | 20 us | 1.57 us | ss_cold | met |
 | logic_bench / logic_reset, failures and unknown outputs in Icarus | 0 / 0 | 0 / 0 | | met |
@@ -78,16 +79,25 @@ in the table below.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| fs_trimmed_ss_hot | +-3 % | -0.26 % | ss, 3.0 V, 85 C, 5 samples | met |
-| balance_255_ss_hot / balance_8_ss_hot | 1 % / 3 % | 0.22 % / 0.93 % | ss, 3.0 V, 85 C, 5 samples | met |
+| fs_trimmed_ss_hot | +-3 % | -0.26 % | ss, 3.0 V, 85 C, 5 samples (in the ss_cold runs) | met |
+| balance_255_ss_hot / balance_8_ss_hot | 1 % / 3 % | 0.22 % / 0.93 % | ss, 3.0 V, 85 C, 5 samples (in the ss_cold runs) | met |
 | pulse8_abs_up, code-8 pulse after trim against 10 uA x 5 ns | +-5 % | +4.80 % | ff_hot, 5 samples a corner | met |
 | pulse8_abs_dn | +-5 % | +5.09 % | ff_hot sample 4 | missed (pending) |
 | servo_margin_8, nctl against rep at code 8 | 100 mV | 75.0 mV | ss_cold, 5 samples a corner | met |
 | windup_recovery_8, 20 us of UP at code 8, then DN | 30 us | 18.6 us | ff_hot | met |
-| rep_offset_255, REP against VCM in a 10 MHz train at code 255 | 10 mV | 0.19 mV | ss_cold | met |
-| replica_op_settled, node drift after each replica_loop operating point | 100 uV | 10 uV | tt | met |
+| rep_offset_255, REP against VCM in a 10 MHz train at code 255 | 10 mV | 0.18 mV | ss_cold | met |
+| replica_op_settled, node drift after each replica_loop operating point | 100 uV | 0.003 uV | ff_hot | met |
 | startup_mismatch, start-up of two mismatch samples a corner | 20 us | 1.61 us | ss_cold sample 2 | met |
 | fs_trimmed_dac_nominal, DAC alone, nominal die (array configuration) | +-3 % | -0.32 % | tt | met |
+
+The full code sweep of the DAC (`make inl-sweep`, outside CI) checks the inl
+row's superposition on the same ten samples. Its rows are in
+sweeps/swale_pump_sweeps.toml.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| inl_sweep, untrimmed endpoint INL from the sweep of every code | 1.5 LSB | 0.28 LSB | tt sample 1 of 10 | met |
+| inl_superposition, largest difference between the swept INL and superposition | 0.15 LSB | 0.24 LSB | tt sample 3, code 95; 3 of 10 samples over | missed (pending) |
 
 Four planted faults are caught in that run: the swapped steering gates by
 pulse_up_8, a switch gate of one bit-5 unit drawn onto the b6 line by LVS of
@@ -112,7 +122,8 @@ is signed off; `SIGNOFF OPEN` means that every failing item stands in
 | `make setup test` | installs the Python packages, runs the pytest tests, draws the array, then `signoff run` on signoff/swale_dac_array.toml and signoff/swale_pump.toml |
 | `make layout` | draws the DAC unit array into build/layout/swale_dac_array.gds with KLayout |
 | `make crossings` | runs the shortest benches at the crossing corners outside CI (datasheet section 8); over an hour on 4 cores |
-| `make plots` | redraws the datasheet plots (loop_gain at tt, the INL of the last sign-off run, the layout, and the model's plots from five samples at ff_hot) |
+| `make inl-sweep` | sweeps every code of the DAC on the ten inl samples outside CI, prints the swept INL against superposition for each sample and redraws the INL plot; about 6 CPU-minutes a sample |
+| `make plots` | redraws the datasheet plots (loop_gain at tt, the layout, and the model's plots from five samples at ff_hot) |
 
 `.ci/run` installs what it uses and calls `make test`. It also needs KLayout
 (`klayout`) for the layout and the kit's PCells, Icarus Verilog (`iverilog`,
@@ -151,9 +162,10 @@ close to its CPU time.
 | circuits/ | one hand-written SPICE subcircuit a file; `swale_dac_array.spice` is generated by `scripts/gen_dac_array.py` |
 | layout/ | the KLayout script that draws the DAC unit array |
 | benches/ | ngspice decks of the benches, with shared includes |
-| swale/ | the model (model.py) and the measurement code of the command benches and posts (trim searches, INL, node drift, model bench, logic bench and flow) |
+| swale/ | the model (model.py), the ngspice runner (ngspice.py) and the measurement code of the command benches and posts (trim searches, INL, replica loop and node drift, model bench, logic bench and flow) |
 | signoff/ | the sign-off configurations of the pump and the drawn array, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing corners that `make crossings` runs |
+| sweeps/ | the configuration of the full code sweep that `make inl-sweep` runs |
 | rtl/ | swale_ctrl, the control logic in SystemVerilog |
 | tb/ | the Icarus testbenches of swale_ctrl |
 | flow/ | the OpenROAD flow settings and constraints of swale_ctrl |
