@@ -518,4 +518,15 @@ simulator's own errors ahead of the measures that they leave empty.
 3.11 Result
 -----------
 
-RESULT_NOTE
+The clean-clone run of commit 2e3fcb5 took 27 min 48 s and 195.5
+CPU-minutes on an 8-core host whose yardstick read 19.20 s idle right after
+it, 611 yardsticks against the budget of 500. Every figure of both
+configurations is the one of the runs above, the verdicts are unchanged
+(swale_dac_array PASS, swale_pump OPEN on pulse8_abs_dn alone) and the four
+faults are caught. The balance bench is still two fifths of the run. Each of
+its runs solves seven or eight cold operating points and simulates five pulse
+events at code 8, and each event costs about as much as a cold point, so the
+next savings must come from there: the code-8 train's operating point and the
+held points, which start cold because Newton misses them from the node
+voltages of any other state, and the model bench's corner sweep at ss_cold,
+where about one point in five falls back to gmin stepping.

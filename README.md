@@ -39,7 +39,7 @@ noise against N and the fractional spur.
 ## Results
 
 The figures below come from one clean-clone run of `.ci/run` (commit
-842b57d), which runs `signoff run` on signoff/swale_dac_array.toml and on
+2e3fcb5), which runs `signoff run` on signoff/swale_dac_array.toml and on
 signoff/swale_pump.toml. Every pump bench simulates the drawn DAC unit array
 from its extracted netlist (capacitance only) and the other blocks from their
 schematics. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and
@@ -130,30 +130,43 @@ is signed off; `SIGNOFF OPEN` means that every failing item stands in
 `vvp`) for the logic's testbenches, and Yosys and OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow.
 
-The last clean-clone run of `.ci/run` (commit 842b57d, with ../shared beside
-the clone and nothing else on the machine) took 25 min 33 s on 8 cores and
-190 CPU-minutes (user time of `time bash .ci/run`), against 30 minutes and
-200 CPU-minutes. The same benches have read from 195 to 222 CPU-minutes on
-this shared host from one hour to the next (design notes 2), so the margin
-is small. On a machine with two cores a run would take about 100 minutes.
-The time of each run below was read from its run folder in the run of
-842b57d, with eight runs sharing eight cores, so it is wall time per run,
-close to its CPU time.
+The sign-off budget is a ratio, because hosts differ in speed by two times
+or more: the user time of `time bash .ci/run` over the figure that
+`../shared/tools/yardstick` prints (the user time of a fixed ngspice run),
+both on the same idle machine, must stay under 500. The last clean-clone run
+(commit 2e3fcb5, with an empty HOME, ../shared beside the clone and nothing
+else on the 8-core machine) gave the figures below. It is over the budget.
+The same benches read about 1100 yardsticks at commit 99b2498, and the
+savings and their effect on every figure are in design notes 3.
+
+| Figure | Value |
+|---|---|
+| wall time | 27 min 48 s |
+| user time | 195.5 CPU-minutes (11730 s) |
+| yardstick, idle, right after the run | 19.20 s |
+| ratio | 611 yardsticks, against 500 |
+
+On a machine with two cores a run would take about 100 minutes. The time of
+each run below was read from its run folder by `scripts/bench_times.py`, with
+eight runs sharing eight cores, so it is wall time per run, close to its CPU
+time. The faults, DRC, LVS, extraction and pytest take the rest.
 
 | Bench | Runs | Time per run | Total |
 |---|---|---|---|
-| balance | 20 | 2.9 to 4.4 min | 75 min |
-| fs_trim | 20 | 0.8 to 1.4 min | 23 min |
-| dac_inl | 10 | 1.7 to 2.7 min | 21 min |
-| loop_gain | 3 | 5.5 to 5.8 min | 17 min |
-| model | 3 | 3.1 to 5.6 min | 12 min |
-| replica_loop | 3 | 1.6 to 6.4 min | 10 min |
-| startup (nominal and two samples a corner) | 9 | 0.4 to 0.7 min | 5 min |
-| windup | 3 | 1.3 to 1.5 min | 4 min |
-| rep_train, pulse8, power | 3, 3, 1 | about 1 to 1.5 min | 9 min |
-| ota_loop, servo_loop, noise, cmfb_loop | 3 each | under 0.6 min | 4 min |
-| ctrl_flow, ctrl_bench | 1 each | 0.9 min, under 1 s | 1 min |
-| dac_fs (array configuration, with its nominal row) | 16 | about 0.45 min | 7 min |
+| balance (the ss_cold runs also at 85 C) | 15 | 3.7 to 8.1 min | 77.9 min |
+| fs_trim (the ss_cold runs also at 85 C) | 15 | 0.8 to 1.9 min | 20.0 min |
+| model | 3 | 3.5 to 7.2 min | 15.5 min |
+| loop_gain | 3 | 4.8 to 4.9 min | 14.4 min |
+| dac_fs (array configuration, with its nominal row) | 16 | 0.4 to 1.0 min | 11.6 min |
+| startup (nominal and two samples a corner) | 9 | 0.8 to 1.2 min | 9.0 min |
+| windup | 3 | 2.5 to 2.6 min | 7.6 min |
+| pulse8 | 3 | 1.9 to 2.1 min | 6.1 min |
+| dac_inl | 10 | 0.5 to 0.6 min | 5.5 min |
+| replica_loop | 3 | 1.5 to 1.9 min | 5.1 min |
+| rep_train | 3 | 1.6 to 1.7 min | 4.9 min |
+| ota_loop, servo_loop, noise, cmfb_loop | 3 each | under 1.2 min | 7.9 min |
+| power | 1 | 2.3 min | 2.3 min |
+| ctrl_flow, ctrl_bench | 1 each | 1.7 min, under 1 s | 1.7 min |
 
 ## Layout of the repository
 
