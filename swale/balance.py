@@ -147,11 +147,7 @@ def pick_trim(share_low, share_high, low=TRIM_LOW, high=TRIM_HIGH):
 
 
 def settings_from(environment):
-    corner = ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_IREF")
-    settings = ngspice.signoff_settings(environment, "balance", corner)
-    settings.update(vdd=float(environment["SIGNOFF_VDD"]), temp=float(environment["SIGNOFF_TEMP"]),
-                    iref=float(environment["SIGNOFF_IREF"]))
-    return settings
+    return ngspice.corner_settings(environment, "balance")
 
 
 def main():

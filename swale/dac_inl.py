@@ -57,11 +57,7 @@ def measure(settings):
 
 
 def settings_from(environment):
-    corner = ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_IREF")
-    settings = ngspice.signoff_settings(environment, "dac_inl", corner)
-    settings.update(vdd=float(environment["SIGNOFF_VDD"]), temp=float(environment["SIGNOFF_TEMP"]),
-                    iref=float(environment["SIGNOFF_IREF"]))
-    return settings
+    return ngspice.corner_settings(environment, "dac_inl")
 
 
 def main():

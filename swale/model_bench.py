@@ -172,11 +172,7 @@ def block_figures(currents):
 # ==============================================================================
 
 def settings_from(environment):
-    corner = ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_IREF")
-    settings = ngspice.signoff_settings(environment, "model", corner)
-    settings.update(vdd=float(environment["SIGNOFF_VDD"]), temp=float(environment["SIGNOFF_TEMP"]),
-                    iref=float(environment["SIGNOFF_IREF"]))
-    return settings
+    return ngspice.corner_settings(environment, "model")
 
 
 def main():

@@ -90,6 +90,14 @@ def signoff_settings(environment, what, extra=()):
             "netlist": environment["SIGNOFF_NETLIST"], "root": str(Path(__file__).resolve().parent.parent)}
 
 
+def corner_settings(environment, what):
+    """The same with the corner's supply, temperature and reference current as numbers."""
+    settings = signoff_settings(environment, what, ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_IREF"))
+    settings.update(vdd=float(environment["SIGNOFF_VDD"]), temp=float(environment["SIGNOFF_TEMP"]),
+                    iref=float(environment["SIGNOFF_IREF"]))
+    return settings
+
+
 # ==============================================================================
 # Warm start
 # ==============================================================================

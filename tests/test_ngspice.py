@@ -129,3 +129,14 @@ xr4  mid3  bottom vss rppd w=0.5u l=10u
 
 def test_project_divider_nodes_are_found():
     assert {"du", "dl"} <= ngspice.rppd_only_nodes()
+
+
+def test_corner_settings_are_numbers_and_a_missing_one_stops():
+    environment = {"SIGNOFF_DIR": "/tmp/run", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                   "SIGNOFF_VDD": "3.0", "SIGNOFF_TEMP": "-40", "SIGNOFF_IREF": "9.7e-06"}
+    settings = ngspice.corner_settings(environment, "balance")
+    assert (settings["vdd"], settings["temp"], settings["iref"]) == (3.0, -40.0, 9.7e-6)
+    assert settings["folder"] == Path("/tmp/run")
+    del environment["SIGNOFF_IREF"]
+    with pytest.raises(SystemExit, match="SIGNOFF_IREF"):
+        ngspice.corner_settings(environment, "balance")
