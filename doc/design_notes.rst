@@ -520,9 +520,12 @@ simulator's own errors ahead of the measures that they leave empty.
 
 The clean-clone run of commit 2e3fcb5 took 27 min 48 s and 195.5
 CPU-minutes on an 8-core host whose yardstick read 19.20 s idle right after
-it, 611 yardsticks against the budget of 500. Every figure of both
-configurations is the one of the runs above, the verdicts are unchanged
-(swale_dac_array PASS, swale_pump OPEN on pulse8_abs_dn alone) and the four
+it, 611 yardsticks. The run of commit 94c92cb, which changed only how the
+benches read their corner, took 28 min 28 s and 200.1 CPU-minutes, and the
+yardstick then read 22.23 s, 540 yardsticks. Both are over the budget of
+500, and the spread of the yardstick on the shared host is larger than the
+gap. Every figure of both configurations is the one of the runs above, the
+verdicts are unchanged (swale_dac_array PASS, swale_pump OPEN on pulse8_abs_dn alone) and the four
 faults are caught. The balance bench is still two fifths of the run. Each of
 its runs solves seven or eight cold operating points and simulates five pulse
 events at code 8, and each event costs about as much as a cold point, so the

@@ -39,7 +39,7 @@ noise against N and the fractional spur.
 ## Results
 
 The figures below come from one clean-clone run of `.ci/run` (commit
-2e3fcb5), which runs `signoff run` on signoff/swale_dac_array.toml and on
+94c92cb), which runs `signoff run` on signoff/swale_dac_array.toml and on
 signoff/swale_pump.toml. Every pump bench simulates the drawn DAC unit array
 from its extracted netlist (capacitance only) and the other blocks from their
 schematics. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and
@@ -134,17 +134,19 @@ The sign-off budget is a ratio, because hosts differ in speed by two times
 or more: the user time of `time bash .ci/run` over the figure that
 `../shared/tools/yardstick` prints (the user time of a fixed ngspice run),
 both on the same idle machine, must stay under 500. The last clean-clone run
-(commit 2e3fcb5, with an empty HOME, ../shared beside the clone and nothing
+(commit 94c92cb, with an empty HOME, ../shared beside the clone and nothing
 else on the 8-core machine) gave the figures below. It is over the budget.
 The same benches read about 1100 yardsticks at commit 99b2498, and the
-savings and their effect on every figure are in design notes 3.
+savings and their effect on every figure are in design notes 3. The
+yardstick itself moves with the shared host: an hour earlier it read
+19.20 s, and the run of commit 2e3fcb5 (195.5 CPU-minutes) then read 611.
 
 | Figure | Value |
 |---|---|
-| wall time | 27 min 48 s |
-| user time | 195.5 CPU-minutes (11730 s) |
-| yardstick, idle, right after the run | 19.20 s |
-| ratio | 611 yardsticks, against 500 |
+| wall time | 28 min 28 s |
+| user time | 200.1 CPU-minutes (12008 s) |
+| yardstick, idle, right after the run | 22.23 s |
+| ratio | 540 yardsticks, against 500 |
 
 On a machine with two cores a run would take about 100 minutes. The time of
 each run below was read from its run folder by `scripts/bench_times.py`, with
@@ -153,19 +155,19 @@ time. The faults, DRC, LVS, extraction and pytest take the rest.
 
 | Bench | Runs | Time per run | Total |
 |---|---|---|---|
-| balance (the ss_cold runs also at 85 C) | 15 | 3.7 to 8.1 min | 77.9 min |
-| fs_trim (the ss_cold runs also at 85 C) | 15 | 0.8 to 1.9 min | 20.0 min |
-| model | 3 | 3.5 to 7.2 min | 15.5 min |
-| loop_gain | 3 | 4.8 to 4.9 min | 14.4 min |
-| dac_fs (array configuration, with its nominal row) | 16 | 0.4 to 1.0 min | 11.6 min |
-| startup (nominal and two samples a corner) | 9 | 0.8 to 1.2 min | 9.0 min |
-| windup | 3 | 2.5 to 2.6 min | 7.6 min |
-| pulse8 | 3 | 1.9 to 2.1 min | 6.1 min |
-| dac_inl | 10 | 0.5 to 0.6 min | 5.5 min |
-| replica_loop | 3 | 1.5 to 1.9 min | 5.1 min |
-| rep_train | 3 | 1.6 to 1.7 min | 4.9 min |
-| ota_loop, servo_loop, noise, cmfb_loop | 3 each | under 1.2 min | 7.9 min |
-| power | 1 | 2.3 min | 2.3 min |
+| balance (the ss_cold runs also at 85 C) | 15 | 4.0 to 8.6 min | 87.3 min |
+| fs_trim (the ss_cold runs also at 85 C) | 15 | 0.9 to 1.9 min | 20.4 min |
+| model | 3 | 2.9 to 6.6 min | 13.6 min |
+| loop_gain | 3 | 4.2 to 4.4 min | 12.9 min |
+| dac_fs (array configuration, with its nominal row) | 16 | 0.5 to 1.2 min | 12.7 min |
+| startup (nominal and two samples a corner) | 9 | 0.7 to 1.1 min | 8.0 min |
+| windup | 3 | 2.3 to 2.5 min | 7.1 min |
+| pulse8 | 3 | 2.0 to 2.1 min | 6.1 min |
+| dac_inl | 10 | 0.4 to 0.6 min | 5.4 min |
+| rep_train | 3 | 1.5 to 1.6 min | 4.7 min |
+| replica_loop | 3 | 1.3 to 1.7 min | 4.5 min |
+| ota_loop, noise, servo_loop, cmfb_loop | 3 each | under 1.0 min | 7.6 min |
+| power | 1 | 1.9 min | 1.9 min |
 | ctrl_flow, ctrl_bench | 1 each | 1.7 min, under 1 s | 1.7 min |
 
 ## Layout of the repository
