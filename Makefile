@@ -44,37 +44,40 @@ signoff: array layout
 # Crossing corners, outside CI
 # ==============================================================================
 # Each block's shortest bench once at the crossings of process, supply,
-# temperature and passives that no sign-off corner reaches, two samples where a
-# row has mismatch, and the balance bench at the crossings of P against N. The
-# rows are judged in build/crossings/*/spec/table.md.
+# temperature and passives that no sign-off corner reaches, with two samples
+# where a row has mismatch. The rows are judged in
+# build/crossings/spec/table.md.
 
 CROSSING_CONFIG  := crossings/swale_pump_crossings.toml
-CROSSING_BENCHES := fs_trim pulse8 rep_train replica_loop ota_loop cmfb_loop servo_loop noise startup
+CROSSING_BENCHES := trim pulse8 rep_train replica_loop ota_loop cmfb_loop servo_loop noise startup
 CROSSING_CORNERS := ff_hot_lowv,ss_hot_lowv,sf_cold_lowv,fs_cold_lowv,sf_hot_highv,fs_hot_highv,ss_cold_passive_bcs,ff_hot_passive_wcs
-BALANCE_CORNERS  := sf_cold_lowv,fs_cold_lowv,sf_hot_highv,fs_hot_highv
-JOBS             ?= $(shell nproc)
+# OMP_NUM_THREADS=1 reaches $(shell) too, and GNU nproc honours it
+JOBS             ?= $(shell env -u OMP_NUM_THREADS nproc)
 
 crossings: array layout
-	status=0; \
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-		--samples 2 -j $(JOBS) --out build/crossings/blocks || status=1; \
-	signoff sim $(CROSSING_CONFIG) balance --corner $(BALANCE_CORNERS) \
-		--samples 2 -j $(JOBS) --out build/crossings/balance || status=1; \
-	exit $$status
+		--samples 2 -j $(JOBS) --out build/crossings
 
 # ==============================================================================
 # Full code sweep of the DAC, outside CI
 # ==============================================================================
-# CI reads the INL from superposition of the bit currents. This sweep runs
-# every code on the same ten samples and prints how far the two differ
-# (rows inl_sweep and inl_superposition in build/inl_sweep/spec/table.md).
+# CI reads the INL from the model of the bit currents and the steer's gain.
+# This sweep runs every code on the same ten samples and prints how far the
+# two differ (rows inl_sweep and inl_superposition in
+# build/inl_sweep/spec/table.md). signoff exits non-zero on a missed row, so
+# the table and the plot are still made from what the runs left, and the
+# target fails after them.
 
 SWEEP_CONFIG := sweeps/swale_pump_sweeps.toml
+SWEEP_RUNS   := build/inl_sweep/spec/dac_inl_sweep
 
 inl-sweep: array layout
-	signoff sim $(SWEEP_CONFIG) dac_inl_sweep --corner tt --samples 10 -j $(JOBS) --out build/inl_sweep
-	$(PYTHON) scripts/collect_inl_sweep.py build/inl_sweep/spec/dac_inl_sweep
-	$(PYTHON) scripts/plot_inl.py build/inl_sweep/spec/dac_inl_sweep
+	status=0; \
+	signoff sim $(SWEEP_CONFIG) dac_inl_sweep --corner tt --samples 10 -j $(JOBS) \
+		--out build/inl_sweep || status=1; \
+	$(PYTHON) scripts/collect_inl_sweep.py $(SWEEP_RUNS) || status=1; \
+	$(PYTHON) scripts/plot_inl.py $(SWEEP_RUNS) || status=1; \
+	exit $$status
 
 # ==============================================================================
 # Datasheet plots

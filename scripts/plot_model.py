@@ -55,6 +55,10 @@ def save(figure, folder, name):
     figure.savefig(folder / name, dpi=DPI)
 
 
+SAMPLE_FIELDS = ("bits_trim", "bits_corner", "base_trim", "legs_trim", "base_corner", "legs_corner",
+                 "balance_codes", "balance_nets", "down_trim", "down_corner")
+
+
 def plot(data, folder):
     import matplotlib
     matplotlib.use("Agg")
@@ -63,21 +67,18 @@ def plot(data, folder):
 
     # current error and INL of every sample
     codes = np.array(model.CODES)
-    ideal = codes * model.LSB
     error_figure, error_axes = plt.subplots(figsize=FIGURE_SIZE)
     inl_figure, inl_axes = plt.subplots(figsize=FIGURE_SIZE)
     for number, sample in enumerate(data["samples"], 1):
         try:
-            full_scale_at_8 = model.dac_current(sample["bits_trim"], 255)
-            fstrim = model.full_scale_trim(full_scale_at_8, sample["base_trim"], sample["legs_trim"])
-            untrimmed = model.dac_current(sample["bits_corner"], codes)
-            trimmed = model.trimmed_current(sample["bits_corner"], sample["base_corner"],
-                                            sample["legs_corner"], fstrim, codes)
-        except ValueError as error:
-            raise ValueError(f"sample {number}: {error}") from None
-        line, = error_axes.plot(codes, 100 * (untrimmed / ideal - 1), linestyle="--", linewidth=0.8)
-        error_axes.plot(codes, 100 * (trimmed / ideal - 1), color=line.get_color(), linewidth=0.8,
-                        label=f"sample {number}, fstrim {fstrim}")
+            fields = {name: sample[name] for name in SAMPLE_FIELDS}
+            result = model.fit(model.Parameters(**fields, noise_density=data["noise_density"]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise ValueError(f"sample {number}: {error!r}") from None
+        fstrim, untrimmed = result["fstrim"], model.dac_current(sample["bits_corner"], codes)
+        line, = error_axes.plot(codes, result["error_untrimmed_pct"], linestyle="--", linewidth=0.8)
+        error_axes.plot(codes, result["error_trimmed_pct"], color=line.get_color(), linewidth=0.8,
+                        label=f"sample {number}, fstrim {fstrim}, baltrim {result['baltrim']}")
 
         by_code = np.zeros(256)
         by_code[codes] = untrimmed

@@ -1,10 +1,6 @@
 # ------------------------------------------------------------------------------
-# fs_trim.py  full-scale trim search and trimmed current at the corner
+# fs_trim.py  full-scale trim search shared by the trim benches
 # ------------------------------------------------------------------------------
-
-import os
-import sys
-from pathlib import Path
 
 from swale import ngspice
 
@@ -13,7 +9,6 @@ NOMINAL = 8
 CODES = range(16)
 TRIM_VDD, TRIM_TEMP = 3.3, 27.0
 FIRST_RATIO, STEP_RATIO = 0.92, 0.01
-PUMP_CURRENT = "(i(vmp) - i(vmn))/2"
 
 RULE = "* " + "-" * 78
 
@@ -21,7 +16,7 @@ RULE = "* " + "-" * 78
 # Deck
 # ==============================================================================
 
-# Shared with the model bench, whose supply follows the corner
+# Shared by the trim and model benches
 PUMP_STAGE = """\
 {rule}
 * Supply and reference
@@ -44,25 +39,6 @@ vmn   vgn vcmnode 0
 ccm   vcmnode 0 208p
 """
 
-BENCH = """\
-{pump_stage}
-{rule}
-* Static pins through 1 kohm
-{rule}
-{code_pins}
-rup    vdd   up       1k
-rdn    0     dn       1k
-rbal0  0     baltrim0 1k
-rbal1  0     baltrim1 1k
-rbal2  0     baltrim2 1k
-rbal3  vdd   baltrim3 1k
-
-{rule}
-* Trim bits
-{rule}
-{trim_bits}
-"""
-
 # The trim is linear in the code, so the code is estimated from the nominal
 # run and only that code and its two neighbours are simulated.  Each is an
 # operating point rather than a step of a transient, because vbn carries the
@@ -74,14 +50,18 @@ alter vsup dc={trim_vdd}
 {nominal_bits}
 op
 let ifs = {current}
-let guess = nint((({first_ratio} + {step_ratio}*{nominal})*{target}/ifs - {first_ratio})/{step_ratio})
+let ifs_nominal_ua = ifs*1e6
+print ifs_nominal_ua
+let aim = {aim}
+set aim = "$&aim"
+let guess = nint((({first_ratio} + {step_ratio}*{nominal})*$aim/ifs - {first_ratio})/{step_ratio})
 if guess < {low}
   let guess = {low}
 end
 if guess > {high}
   let guess = {high}
 end
-let miss = abs(ifs - {target})
+let miss = abs(ifs - $aim)
 let drop = v(vdd) - v(idac)
 set guess = "$&guess"
 set best = {nominal}
@@ -103,7 +83,7 @@ if candidate <> {nominal}
   {bits}
   op
   let ifs = {current}
-  let miss = abs(ifs - {target})
+  let miss = abs(ifs - $aim)
   let drop = v(vdd) - v(idac)
   if miss < $best_miss
     set best = $candidate
@@ -129,17 +109,11 @@ let idac_drop{suffix}_v = v(vdd) - v(idac)
 print ifs{suffix}_ua error{suffix}_pct idac_drop{suffix}_v
 """
 
-# Slow transistors at 85 C and the low supply need the most source headroom,
-# and no locked corner has that crossing. A cold corner's run therefore also
-# measures its die at 85 C, at the corner's own supply and passives, which
-# saves a second trim search on the same die.
-HOT = 85.0
-
-
-def trim_bits():
+def trim_bits(code=NOMINAL, vdd=TRIM_VDD):
+    """Sources vfsd0..3 of the trim pins at a code, through 1 kohm."""
     lines = []
     for bit in range(4):
-        level = TRIM_VDD * (NOMINAL >> bit & 1)
+        level = vdd * (code >> bit & 1)
         lines += [f"vfsd{bit}  fs{bit}   0 {level:g}", f"rfs{bit}   fs{bit}   fstrim{bit} 1k"]
     return "\n".join(lines)
 
@@ -157,47 +131,25 @@ def hold_bits(code, vdd):
     return "\n".join(lines)
 
 
-def deck(settings, control):
-    pump_stage = PUMP_STAGE.format(rule=RULE, root=settings["root"], supply=TRIM_VDD)
-    bench = BENCH.format(rule=RULE, pump_stage=pump_stage, trim_vdd=TRIM_VDD, code_pins=code_pins(),
-                         trim_bits=trim_bits())
-    return "\n".join([
-        "fs_trim  full-scale trim of the DAC through the pump sources",
-        f'.include "{settings["header"]}"',
-        f'.include "{settings["netlist"]}"',
-        f'.include "{settings["root"]}/circuits/swale_dac.spice"',
-        ".options klu",
-        "",
-        bench,
-        ".control",
-        control,
-        ".endc",
-        ".end",
-        "",
-    ])
+def search_text(current, aim=TARGET):
+    """Control lines of the search at 3.3 V and 27 C.
 
-
-def search_text(current=PUMP_CURRENT):
-    """Control lines of the search at 3.3 V and 27 C; current is the expression of the full-scale current."""
-    candidates = [CANDIDATE.format(offset=offset, target=TARGET, current=current, nominal=NOMINAL,
+    current is the expression of the searched current and aim the value it should reach, which
+    may use ifs, that current at the nominal code."""
+    candidates = [CANDIDATE.format(offset=offset, current=current, nominal=NOMINAL,
                                    bits=hold_bits("$candidate", TRIM_VDD).replace("\n", "\n  "))
                   for offset in (-1, 0, 1)]
     return SEARCH.format(short_gmin_steps=ngspice.SHORT_GMIN_STEPS, trim_temp=TRIM_TEMP, trim_vdd=TRIM_VDD,
-                         nominal_bits=hold_bits(NOMINAL, TRIM_VDD),
-                         first_ratio=FIRST_RATIO, step_ratio=STEP_RATIO, nominal=NOMINAL, target=TARGET,
+                         nominal_bits=hold_bits(NOMINAL, TRIM_VDD), aim=aim,
+                         first_ratio=FIRST_RATIO, step_ratio=STEP_RATIO, nominal=NOMINAL,
                          current=current, low=CODES[1], high=CODES[-2], candidates="".join(candidates))
 
 
-def corner_text(settings, current=PUMP_CURRENT, temp=None, suffix=""):
+def corner_text(settings, current, temp=None, suffix=""):
     """Control lines of the untrimmed and trimmed current at the corner, or at temp on its supply."""
     return CORNER.format(temp=settings["temp"] if temp is None else temp, vdd=settings["vdd"], target=TARGET,
                          current=current, suffix=suffix, nominal_bits=hold_bits(NOMINAL, settings["vdd"]),
                          trimmed_bits=hold_bits("$best", settings["vdd"]))
-
-
-def hot_text(settings, current=PUMP_CURRENT):
-    """The same at 85 C when the corner is a cold one, else nothing."""
-    return corner_text(settings, current, HOT, "_hot") if settings["temp"] < TRIM_TEMP else ""
 
 
 # ==============================================================================
@@ -209,43 +161,3 @@ def check_code(value):
     if abs(value - code) > 1e-6 or code not in CODES:
         raise ngspice.SimulationError(f"the trim search returned {value}, which is no trim code")
     return code
-
-
-def find_code(settings):
-    """The trim code that brings code 255 nearest to 318.75 uA at 3.3 V and 27 C."""
-    values = ngspice.run(deck(settings, search_text()), settings["folder"], "fs_search")
-    return check_code(values["fstrim"])
-
-
-def trim_and_measure(settings, after_corner=""):
-    """Search at 3.3 V and 27 C, then measure at the corner, in one process so that the sample is kept."""
-    control = search_text() + corner_text(settings) + after_corner
-    values = ngspice.run(deck(settings, control), settings["folder"], "fs_trim")
-    values["fstrim"] = check_code(values["fstrim"])
-    return values
-
-
-def settings_from(environment):
-    settings = ngspice.signoff_settings(environment, "fs_trim", ("SIGNOFF_VDD", "SIGNOFF_TEMP"))
-    settings.update(vdd=float(environment["SIGNOFF_VDD"]), temp=float(environment["SIGNOFF_TEMP"]))
-    return settings
-
-
-def main():
-    settings = settings_from(os.environ)
-    suffixes = ("", "_hot") if settings["temp"] < TRIM_TEMP else ("",)
-    try:
-        values = trim_and_measure(settings, hot_text(settings))
-        lines = [f"fstrim = {values['fstrim']}", f"ifs_trim_ua = {values['ifs_trim_ua']:.6g}",
-                 f"idac_drop_trim_v = {values['idac_drop_trim_v']:.6g}"]
-        for suffix in suffixes:
-            for name in (f"ifs_untrimmed{suffix}_ua", f"ifs{suffix}_ua", f"error{suffix}_pct", f"idac_drop{suffix}_v"):
-                lines.append(f"{name} = {values[name]:.6g}")
-    except (ngspice.SimulationError, KeyError) as error:
-        sys.exit(f"fs_trim: {error}")
-    print("\n".join(lines))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

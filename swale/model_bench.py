@@ -6,11 +6,12 @@ full-scale current with the transistors'.
 
 One deck steps the pump's static pins through a table in a .dc sweep, at the
 trim condition (3.3 V, 27 C) and at the corner where that differs: code 255, code
-255 with each bit cleared, UP and DN held on together at two balance codes,
+255 with each bit cleared, DN alone at code 255, UP and DN held on together at
+two balance codes,
 and last every trim leg switched on, where the drain currents of the base and
 the legs are read. The .noise run of the noise bench gives the pump noise.
-The transistors' trimmed current comes from the search of the fs_trim bench,
-run on the same sample."""
+The transistors' shipped full scale comes from the trims and the held
+currents of the trim bench, run on the same sample."""
 
 import json
 import os
@@ -18,7 +19,7 @@ import sys
 
 import numpy as np
 
-from swale import fs_trim, model, ngspice, noise
+from swale import fs_trim, model, ngspice, noise, trim
 
 TRIM_VDD, TRIM_TEMP = fs_trim.TRIM_VDD, fs_trim.TRIM_TEMP
 BALANCE_CODES = (4, 12)
@@ -38,6 +39,7 @@ def table():
     """Rows of (label, code, fstrim, baltrim, up, dn) in sweep order."""
     rows = [("full", FULL, 8, 8, 1, 0)]
     rows += [(f"bit{bit}", FULL - (1 << bit), 8, 8, 1, 0) for bit in range(8)]
+    rows += [("down", FULL, 8, 8, 0, 1)]
     rows += [(f"held{trim}", FULL, 8, trim, 1, 1) for trim in BALANCE_CODES]
     rows += [("legs", FULL, 15, 8, 1, 0)]
     return rows
@@ -164,7 +166,8 @@ def block_figures(currents):
     bits = [float(full - currents[f"bit{bit}"][0]) for bit in range(8)]
     base, *legs = (float(value) for value in currents["legs"][1:])
     nets = tuple(float(100 * currents[f"held{trim}"][0] / (FULL * model.LSB)) for trim in BALANCE_CODES)
-    return {"full": float(full), "bits": bits, "base": base, "legs": legs, "nets": nets}
+    return {"full": float(full), "bits": bits, "base": base, "legs": legs, "nets": nets,
+            "down": float(-currents["down"][0])}
 
 
 # ==============================================================================
@@ -185,32 +188,37 @@ def main():
     if (settings["temp"], settings["vdd"]) != (TRIM_TEMP, TRIM_VDD):
         sweeps.append((settings["temp"], settings["vdd"], "corner.txt"))
     try:
-        transistors = fs_trim.trim_and_measure(settings)
+        transistors = trim.trim_die(settings)
+        transistors |= trim.shipped(settings, transistors["fstrim"], transistors["baltrim"],
+                                    nominal_too=False, hot=False)
         ngspice.run(deck(settings, rows, sweeps), folder, "sweep")
-        trim = block_figures(read_sweep(folder / "trim.txt", rows))
+        at_trim = block_figures(read_sweep(folder / "trim.txt", rows))
         corner = block_figures(read_sweep(folder / sweeps[-1][2], rows))
         density = noise.measure(settings)["id_pa"] * 1e-12
         parameters = model.Parameters(
-            bits_trim=trim["bits"], bits_corner=corner["bits"],
-            base_trim=trim["base"], legs_trim=trim["legs"],
+            bits_trim=at_trim["bits"], bits_corner=corner["bits"],
+            base_trim=at_trim["base"], legs_trim=at_trim["legs"],
             base_corner=corner["base"], legs_corner=corner["legs"],
-            balance_codes=BALANCE_CODES, balance_nets=trim["nets"], noise_density=density)
+            balance_codes=BALANCE_CODES, balance_nets=at_trim["nets"], noise_density=density,
+            down_trim=at_trim["down"], down_corner=corner["down"])
         result = model.fit(parameters)
     except (ngspice.SimulationError, ValueError, OSError, KeyError) as error:
         sys.exit(f"model: {error}")
 
-    record = {"bits_trim": trim["bits"], "bits_corner": corner["bits"],
-              "base_trim": trim["base"], "legs_trim": trim["legs"],
+    record = {"bits_trim": at_trim["bits"], "bits_corner": corner["bits"],
+              "base_trim": at_trim["base"], "legs_trim": at_trim["legs"],
               "base_corner": corner["base"], "legs_corner": corner["legs"],
-              "balance_nets": list(trim["nets"]), "noise_density": density}
+              "balance_codes": list(BALANCE_CODES), "balance_nets": list(at_trim["nets"]), "noise_density": density,
+              "down_trim": at_trim["down"], "down_corner": corner["down"]}
     (folder / "model_parameters.json").write_text(json.dumps(record, indent=1) + "\n")
 
     error_trimmed = result["error_trimmed_pct"]
     print(f"fstrim_model = {result['fstrim']}")
     print(f"fstrim_transistors = {transistors['fstrim']}")
+    print(f"baltrim_transistors = {transistors['baltrim']}")
     print(f"fs_model_ua = {result['full_scale'] * 1e6:.6g}")
-    print(f"fs_transistors_ua = {transistors['ifs_ua']:.6g}")
-    print(f"fs_error_pct = {100 * (result['full_scale'] * 1e6 / transistors['ifs_ua'] - 1):.6g}")
+    print(f"fs_transistors_ua = {transistors['fs_ua']:.6g}")
+    print(f"fs_error_pct = {100 * (result['full_scale'] * 1e6 / transistors['fs_ua'] - 1):.6g}")
     print(f"fs_untrimmed_error_pct = {result['error_untrimmed_pct'][-1]:.6g}")
     print(f"trimmed_error_max_pct = {np.max(np.abs(error_trimmed)):.6g}")
     print(f"inl_lsb = {result['inl_lsb']:.6g}")

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(\s.*)?$")
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|no such vector"
                    r"|unable to open|undefined parameter|too (few|many) parameters|doesn't exist in the matrix"
-                   r"|out of memory", re.IGNORECASE)
+                   r"|out of memory|is not available or has zero length", re.IGNORECASE)
 FAILED = re.compile(r"^\s*(\w+)\s*=\s*failed\b|\bmeas\w*\s+\w+\s+(\w+)\b.*\bfailed!|^\s*error: measure\s+(\w+)", re.IGNORECASE)
 FALLBACK = "transient op started"
 
@@ -35,7 +35,8 @@ def run(deck_text, folder, name):
     """Write folder/name.sp, run it in ngspice and return {name: value} of every 'name = number' line.
 
     A run whose operating point came from ngspice's transient fallback is refused, because that
-    point can leave latches and bias loops anywhere."""
+    point can leave latches and bias loops anywhere, and so is a name printed twice. A measure
+    prints its own line, so a deck prints a measured value again only under another name."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -74,7 +75,12 @@ def run(deck_text, folder, name):
             continue
         if not math.isfinite(number):
             raise SimulationError(f"{deck}: {match[1]} = {match[2]} is not a finite number; see {log}")
-        values[match[1].lower()] = number
+
+        # Two analyses that print one name would leave the last value standing
+        name = match[1].lower()
+        if name in values:
+            raise SimulationError(f"{deck}: {match[1]} was printed twice; see {log}")
+        values[name] = number
     if not values:
         raise SimulationError(f"{deck}: printed no 'name = number' line; see {log}")
     return values

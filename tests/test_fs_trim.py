@@ -29,10 +29,13 @@ rl3   fstrim3 0 1g
 """
 
 
+CURRENT = "(i(vmp) - i(vmn))/2"
+
+
 def simulate(tmp_path, gain, vdd=3.0, temp=-40.0):
     corner = {"vdd": vdd, "temp": temp}
     deck = STAND_IN.format(gain=gain, bits=fs_trim.trim_bits(),
-                           control=fs_trim.search_text() + fs_trim.corner_text(corner) + fs_trim.hot_text(corner))
+                           control=fs_trim.search_text(CURRENT) + fs_trim.corner_text(corner, CURRENT))
     return ngspice.run(deck, tmp_path, "stand_in")
 
 
@@ -41,6 +44,7 @@ def test_search_finds_the_code(tmp_path, gain, code):
     values = simulate(tmp_path, gain)
     assert values["fstrim"] == code
     assert values["ifs_trim_ua"] == pytest.approx(318.75 * gain * (0.92 + 0.01 * code), rel=1e-6)
+    assert values["ifs_nominal_ua"] == pytest.approx(318.75 * gain, rel=1e-6)
 
 
 def test_corner_is_measured_at_its_own_supply_and_temperature(tmp_path):
@@ -52,30 +56,30 @@ def test_corner_is_measured_at_its_own_supply_and_temperature(tmp_path):
     assert values["error_pct"] == pytest.approx(100 * (drift - 1), rel=1e-4)
 
 
-def test_a_cold_corner_also_reads_its_die_at_85_c(tmp_path):
-    values = simulate(tmp_path, 1 / 1.03, vdd=3.0, temp=-40.0)
-    drift = (1 + 0.01 * (3.0 - 3.3)) * (1 + 1e-4 * (85 - 27))
-    assert values["ifs_hot_ua"] == pytest.approx(318.75 * drift, rel=1e-6)
-    assert values["error_hot_pct"] == pytest.approx(100 * (drift - 1), rel=1e-4)
-    assert values["idac_drop_hot_v"] == pytest.approx(1.25 * (1 + 2e-3 * (85 - 27)), rel=1e-6)
-    assert values["error_pct"] != pytest.approx(values["error_hot_pct"])
-
-
-def test_warm_and_typical_corners_read_no_second_temperature():
-    assert fs_trim.hot_text({"vdd": 3.3, "temp": 27.0}) == ""
-    assert fs_trim.hot_text({"vdd": 3.6, "temp": 85.0}) == ""
-    assert "option temp=85.0" in fs_trim.hot_text({"vdd": 3.0, "temp": -40.0})
-
-
 def test_mirror_input_drop_is_read_at_trim_and_at_the_corner(tmp_path):
     values = simulate(tmp_path, 1.0, vdd=3.0, temp=-40.0)
     assert values["idac_drop_trim_v"] == pytest.approx(1.25, rel=1e-6)
     assert values["idac_drop_v"] == pytest.approx(1.25 * (1 + 2e-3 * (-40 - 27)), rel=1e-6)
 
 
+def test_search_aims_at_a_value_of_the_nominal_current(tmp_path):
+    # aimed 3 % below 318.75 uA, the code is three steps lower
+    corner = {"vdd": 3.0, "temp": -40.0}
+    deck = STAND_IN.format(gain=1.0, bits=fs_trim.trim_bits(),
+                           control=fs_trim.search_text(CURRENT, "0.97*ifs") + fs_trim.corner_text(corner, CURRENT))
+    values = ngspice.run(deck, tmp_path, "aimed")
+    assert values["fstrim"] == 5
+    assert values["ifs_nominal_ua"] == pytest.approx(318.75, rel=1e-6)
+
+
 def test_pins_start_at_the_nominal_code():
     levels = {line.split()[0]: float(line.split()[-1]) for line in fs_trim.trim_bits().splitlines() if line.startswith("vfsd")}
     assert levels == {"vfsd0": 0.0, "vfsd1": 0.0, "vfsd2": 0.0, "vfsd3": 3.3}
+
+
+def test_pins_at_another_code_and_supply():
+    levels = {line.split()[0]: float(line.split()[-1]) for line in fs_trim.trim_bits(11, 3.0).splitlines() if line.startswith("vfsd")}
+    assert levels == {"vfsd0": 3.0, "vfsd1": 3.0, "vfsd2": 0.0, "vfsd3": 3.0}
 
 
 @pytest.mark.parametrize("gain, code", [(1 / 1.07, 15), (1 / 0.92, 0), (1 / 1.095, 15)])
@@ -92,8 +96,3 @@ def test_a_bad_code_is_refused(value):
 def test_pump_pins_hold_every_code_bit_high():
     lines = fs_trim.code_pins().splitlines()
     assert [line.split()[1:] for line in lines] == [["vdd", f"code{bit}", "1k"] for bit in range(8)]
-
-
-def test_missing_environment_stops():
-    with pytest.raises(SystemExit):
-        fs_trim.settings_from({"SIGNOFF_DIR": "/tmp"})

@@ -18,6 +18,8 @@ def currents_of(row):
     current = sum(weight for bit, weight in enumerate(BITS) if code >> bit & 1)
     if up and dn:
         current = (baltrim - 8) * 0.005 * model.FULL_SCALE - 0.001 * model.FULL_SCALE
+    elif dn:
+        current = -0.99 * current
     legs = [leg if fstrim >> bit & 1 else 0.0 for bit, leg in enumerate(LEGS)]
     return [current, BASE, *legs]
 
@@ -63,6 +65,8 @@ def test_bits_legs_and_nets_from_a_sweep(tmp_path):
     assert figures["legs"] == pytest.approx(LEGS)
     # held at baltrim 4 and 12: -2.1 % and +1.9 % of one pulse
     assert figures["nets"] == pytest.approx((-2.1, 1.9))
+    # DN alone reads positive
+    assert figures["down"] == pytest.approx(0.99 * sum(BITS), rel=1e-9)
 
 
 def test_missing_file_fails(tmp_path):

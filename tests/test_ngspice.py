@@ -52,6 +52,25 @@ def test_value_without_number_raises(tmp_path):
         ngspice.run(DIVIDER.format(extra="echo gap ="), tmp_path, "gap")
 
 
+def test_name_printed_twice_raises(tmp_path):
+    deck = DIVIDER.format(extra="op\nlet low = v(top)\nprint low")
+    with pytest.raises(ngspice.SimulationError, match="low was printed twice"):
+        ngspice.run(deck, tmp_path, "twice")
+
+
+def test_measure_and_print_of_one_name_raises(tmp_path):
+    deck = DIVIDER.replace("op\n", "tran 1n 10n\nmeas tran mid_level find v(mid) at=5n\n").format(
+        extra="print mid_level")
+    with pytest.raises(ngspice.SimulationError, match="mid_level was printed twice"):
+        ngspice.run(deck, tmp_path, "measure_twice")
+
+
+def test_vector_missing_from_the_plot_raises(tmp_path):
+    deck = DIVIDER.format(extra="op\nprint low")
+    with pytest.raises(ngspice.SimulationError, match="not available"):
+        ngspice.run(deck, tmp_path, "missing")
+
+
 def test_nothing_printed_raises(tmp_path):
     deck = DIVIDER.replace("print low high", "").format(extra="")
     with pytest.raises(ngspice.SimulationError):

@@ -1,0 +1,383 @@
+# ------------------------------------------------------------------------------
+# trim.py  production trims of one die, then its trimmed figures
+# ------------------------------------------------------------------------------
+"""Trims one mismatch sample as production does, both trims at 3.3 V and
+27 C: the full-scale trim on the DN current at code 255, which the balance
+trim leaves alone, aimed so that the mean of UP and DN comes out right, then
+the balance trim interpolated from the net current with UP and DN held on
+together at baltrim 4 and 12. The die as shipped is then measured at the
+corner, and at a cold corner again at 85 C: the UP and DN currents at code
+255, each held alone, and the net charge of trains of equal 5 ns pulses at
+codes 255 and 8.
+
+The operating points of the search, the held points and the shipped state
+run in decks of their own with short gmin steps. Every train runs in its own
+ngspice process with the default iteration limits."""
+
+import os
+import sys
+
+from swale import fs_trim, ngspice
+
+UNIT = 1.25e-6
+WIDTH = 5e-9
+TRIM_LOW, TRIM_HIGH = 4, 12
+TRIM_CODES = range(16)
+NOMINAL_BALANCE = 8
+TRIM_VDD, TRIM_TEMP = fs_trim.TRIM_VDD, fs_trim.TRIM_TEMP
+TARGET = fs_trim.TARGET
+FULL = 255
+
+# Slow transistors at 85 C and the low supply need the most source headroom,
+# and no locked corner has that crossing, so a cold corner's die is measured
+# again at 85 C on the corner's own supply and passives.
+HOT = 85.0
+
+UP_CURRENT = "(i(vmp) - i(vmn))/2"
+DN_CURRENT = "(i(vmn) - i(vmp))/2"
+
+RULE = fs_trim.RULE
+
+# ==============================================================================
+# Deck
+# ==============================================================================
+
+OPS_DECK = """trim  {title}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/circuits/swale_dac.spice"
+.options klu
+.temp {temp}
+
+{pump_stage}
+{rule}
+* Pins through 1 kohm
+{rule}
+{pins}
+
+vupin upin 0 {up:g}
+vdnin dnin 0 {dn:g}
+rup   upin up 1k
+rdn   dnin dn 1k
+
+.control
+{control}.endc
+.end
+"""
+
+# The trains keep the deck of the former balance bench, pins from pins.inc
+# and the OTA and CMFB bias outputs open. Those outputs carry no current that
+# the pump sees, but with their loads added the single pulses at code 8 moved
+# by up to 0.1 points with the changed matrix order.
+TRAIN_DECK = """trim  {title}
+.include "{header}"
+.include "{netlist}"
+.include "{root}/circuits/swale_dac.spice"
+.options klu
+.temp {temp}
+.param vdd={vdd} iref={iref} code={code} fstrim={fstrim} baltrim={baltrim}
+.include "{root}/benches/pins.inc"
+.include "{root}/benches/pump_core.inc"
+
+vdd   vdd 0 {{vdd}}
+iiref vdd iref {{iref}}
+
+* equal UP and DN pulses at 10 MHz, then single UP and DN pulses at code 8
+vupin upin 0 pwl(0 0 {up})
+vdnin dnin 0 pwl(0 0 {dn})
+rup   upin up 1k
+rdn   dnin dn 1k
+
+vmp   vgp vcmnode 0
+vmn   vgn vcmnode 0
+ccm   vcmnode 0 208p
+
+.control
+{control}.endc
+.end
+"""
+
+
+def bit_level(value, bit, vdd):
+    return vdd * (value >> bit & 1)
+
+
+def pins(code, fstrim, baltrim, vdd):
+    """Sources of the code and both trims at these values, each alterable by name."""
+    lines = []
+    for bit in range(8):
+        lines += [f"vcode{bit} codes{bit} 0 {bit_level(code, bit, vdd):g}", f"rcode{bit} codes{bit} code{bit} 1k"]
+    lines.append(fs_trim.trim_bits(fstrim, vdd))
+    for bit in range(4):
+        lines += [f"vbal{bit}  bals{bit}  0 {bit_level(baltrim, bit, vdd):g}", f"rbal{bit}  bals{bit}  baltrim{bit} 1k"]
+    return "\n".join(lines)
+
+
+def balance_bits(trim, vdd):
+    """Control lines that set the balance trim pins to a code."""
+    return "\n".join(f"alter vbal{bit} dc={bit_level(trim, bit, vdd):g}" for bit in range(4))
+
+
+def ops_deck(settings, title, vdd, temp, fstrim, baltrim, up, down, control):
+    """Deck of operating points at code 255, every pin alterable by name."""
+    pump_stage = fs_trim.PUMP_STAGE.format(rule=RULE, root=settings["root"], supply=vdd)
+    return OPS_DECK.format(title=title, header=settings["header"], netlist=settings["netlist"],
+                           root=settings["root"], temp=temp, pump_stage=pump_stage, rule=RULE,
+                           pins=pins(FULL, fstrim, baltrim, vdd), up=up, dn=down, control=control)
+
+
+# ==============================================================================
+# Trims at 3.3 V and 27 C
+# ==============================================================================
+
+# The balance trim leaves DN alone and moves UP, so the search runs on the DN
+# current. It aims DN where the mean of the UP and DN currents at the
+# nominal codes would be right, because the shipped figure is that mean and
+# UP held alone reads a few tenths of a percent above DN on most dies.
+UP_NOMINAL_TRIM = """
+{short_gmin_steps}
+alter vupin dc={vdd:g}
+alter vdnin dc=0
+op
+let ifs_up_nominal_ua = {current}*1e6
+print ifs_up_nominal_ua
+set up_nominal = "$&ifs_up_nominal_ua"
+alter vupin dc=0
+alter vdnin dc={vdd:g}
+"""
+
+# ifs is the DN current at the nominal codes, in A
+AIM = "2*{target}*ifs/($up_nominal*1e-6 + ifs)"
+
+HELD = """
+* UP and DN held on together at the searched fstrim; every op opens a new plot
+{fstrim_bits}
+alter vupin dc={vdd:g}
+alter vdnin dc={vdd:g}
+{low_bits}
+op
+let id_held_low = {current}
+print id_held_low
+{high_bits}
+op
+let id_held_high = {current}
+print id_held_high
+"""
+
+
+def trim_text():
+    """Control lines of the full-scale search on the DN current, then the two held points."""
+    return UP_NOMINAL_TRIM.format(short_gmin_steps=ngspice.SHORT_GMIN_STEPS, vdd=TRIM_VDD,
+                                  current=UP_CURRENT) + fs_trim.search_text(
+        DN_CURRENT, AIM.format(target=TARGET)) + HELD.format(
+        fstrim_bits=fs_trim.hold_bits("$best", TRIM_VDD), vdd=TRIM_VDD, current=UP_CURRENT,
+        low_bits=balance_bits(TRIM_LOW, TRIM_VDD), high_bits=balance_bits(TRIM_HIGH, TRIM_VDD))
+
+
+def share_pct(net, code):
+    """Net charge as a share of one pulse's nominal charge at this code."""
+    return 100 * net / (code * UNIT * WIDTH)
+
+
+def pick_trim(share_low, share_high, low=TRIM_LOW, high=TRIM_HIGH):
+    """(baltrim, slope in % a step) that interpolates the net share to zero, within 0..15."""
+    slope = (share_high - share_low) / (high - low)
+    if slope == 0:
+        raise ValueError("the balance trim does not move the net charge")
+    wanted = low - share_low / slope
+    return min(max(round(wanted), TRIM_CODES[0]), TRIM_CODES[-1]), slope
+
+
+def trim_die(settings):
+    """Both trims of the die as production sets them, with the figures of the search."""
+    text = ops_deck(settings, "full-scale search and held balance points", TRIM_VDD, TRIM_TEMP,
+                    fs_trim.NOMINAL, NOMINAL_BALANCE, 0, TRIM_VDD, trim_text())
+    values = ngspice.run(text, settings["folder"], "trim")
+    fstrim = fs_trim.check_code(values["fstrim"])
+    held = [share_pct(values[name] * WIDTH, FULL) for name in ("id_held_low", "id_held_high")]
+    baltrim, slope = pick_trim(*held)
+    return {"fstrim": fstrim, "baltrim": baltrim, "trim_slope_pct": slope,
+            "held_low_pct": held[0], "held_high_pct": held[1],
+            "ifs_up_untrimmed_ua": values["ifs_up_nominal_ua"],
+            "ifs_dn_untrimmed_ua": values["ifs_nominal_ua"], "ifs_dn_trim_ua": values["ifs_trim_ua"],
+            "idac_drop_trim_v": values["idac_drop_trim_v"]}
+
+
+# ==============================================================================
+# Shipped state at the corner
+# ==============================================================================
+
+SHIPPED = """
+option temp={temp}
+{balance}
+alter vupin dc={vdd:g}
+alter vdnin dc=0
+op
+let fs_up{suffix}_ua = {up}*1e6
+let idac_drop{suffix}_v = v(vdd) - v(idac)
+print fs_up{suffix}_ua idac_drop{suffix}_v
+alter vupin dc=0
+alter vdnin dc={vdd:g}
+op
+let fs_dn{suffix}_ua = {dn}*1e6
+print fs_dn{suffix}_ua
+"""
+
+# i_d with UP on at the nominal balance code, the state that the full-scale
+# figure once read, printed beside the shipped figure
+UP_NOMINAL = """alter vdnin dc=0
+alter vupin dc={vdd:g}
+{balance}
+op
+let fs_up_baltrim8{suffix}_ua = {up}*1e6
+print fs_up_baltrim8{suffix}_ua
+"""
+
+
+def temperatures(settings):
+    """(temperature, suffix) of the corner, and of 85 C at a cold corner."""
+    found = [(settings["temp"], "")]
+    if settings["temp"] < TRIM_TEMP:
+        found.append((HOT, "_hot"))
+    return found
+
+
+def shipped_text(vdd, temp, baltrim, suffix, nominal_too):
+    text = SHIPPED.format(temp=temp, vdd=vdd, suffix=suffix, balance=balance_bits(baltrim, vdd),
+                          up=UP_CURRENT, dn=DN_CURRENT)
+    if nominal_too:
+        text += UP_NOMINAL.format(vdd=vdd, suffix=suffix, balance=balance_bits(NOMINAL_BALANCE, vdd), up=UP_CURRENT)
+    return text
+
+
+def shipped(settings, fstrim, baltrim, nominal_too=True, hot=True):
+    """Full-scale figures of the trimmed die at the corner, and with hot at 85 C at a cold corner.
+
+    fs_error_pct is the shipped state: the mean of the UP and DN currents, each held alone, at code
+    255 with both trims set. With nominal_too, i_d with UP on at baltrim 8 is read as well."""
+    vdd = settings["vdd"]
+    cases = temperatures(settings) if hot else temperatures(settings)[:1]
+
+    # At baltrim 8 the shipped UP point is that state already
+    nominal_run = nominal_too and baltrim != NOMINAL_BALANCE
+    control = ngspice.SHORT_GMIN_STEPS + "".join(shipped_text(vdd, temp, baltrim, suffix, nominal_run)
+                                                 for temp, suffix in cases)
+    text = ops_deck(settings, "trimmed die at the corner", vdd, settings["temp"], fstrim, baltrim, vdd, 0, control)
+    values = ngspice.run(text, settings["folder"], "shipped")
+    figures = {}
+    for _, suffix in cases:
+        up, down = values[f"fs_up{suffix}_ua"], values[f"fs_dn{suffix}_ua"]
+        mean = (up + down) / 2
+        figures |= {f"fs{suffix}_ua": mean,
+                    f"fs_error{suffix}_pct": 100 * (mean * 1e-6 / TARGET - 1),
+                    f"fs_up{suffix}_ua": up, f"fs_dn{suffix}_ua": down,
+                    f"idac_drop{suffix}_v": values[f"idac_drop{suffix}_v"]}
+        if nominal_too:
+            nominal = values[f"fs_up_baltrim8{suffix}_ua"] if nominal_run else up
+            figures[f"fs_up_baltrim8_error{suffix}_pct"] = 100 * (nominal * 1e-6 / TARGET - 1)
+    return figures
+
+
+# ==============================================================================
+# Trains at the corner
+# ==============================================================================
+
+# Start times in ns; each charge is read over the 100 ns from 5 ns before its
+# pulse. The net charge of the first pair at code 255 is within 0.001 % of a
+# pulse of that of the third, so the code-255 train stops after one pair. At
+# code 8 the single pulses follow three pairs, because their charge moves by
+# up to 0.09 % with the number of pairs before them.
+PAIRS_255 = [20]
+PAIRS_8   = [20, 120, 220]
+SINGLE_UP, SINGLE_DOWN = 400, 500
+
+# Each measure prints its value with six digits, so the full value is
+# printed again under a name of its own.
+TRAIN = """tran 0.5n {stop}n
+let id = {current}
+meas tran net_pair integ id from={start}n to={end}n
+meas tran nctl_end find v(nctl) at={end}n
+meas tran rep_end find v(rep) at={end}n
+let net = net_pair
+let nctl_v = nctl_end
+let rep_v = rep_end
+print net nctl_v rep_v
+{single}"""
+
+SINGLE = """meas tran q_up integ id from={up}n to={down}n
+meas tran q_dn integ id from={down}n to={stop}n
+let qup = q_up
+let qdn = q_dn
+print qup qdn
+"""
+
+
+def edges(starts, vdd):
+    """PWL points of 5 ns pulses (200 ps edges, 50 % width 5 ns) from these start times in ns."""
+    points = []
+    for start in starts:
+        points += [f"{start}n 0", f"{start + 0.2:.1f}n {vdd}", f"{start + 5.0:.1f}n {vdd}", f"{start + 5.2:.1f}n 0"]
+    return " ".join(points)
+
+
+def train(settings, code, fstrim, baltrim, temp):
+    """Net charge of the last pair, and at code 8 the single UP and DN pulse charges."""
+    vdd = settings["vdd"]
+    single = code == 8
+    pairs = PAIRS_8 if single else PAIRS_255
+    up = pairs + ([SINGLE_UP] if single else [])
+    down = pairs + ([SINGLE_DOWN] if single else [])
+    stop = SINGLE_DOWN + 100 if single else pairs[-1] + 100
+    singles = SINGLE.format(up=SINGLE_UP - 5, down=SINGLE_DOWN - 5, stop=SINGLE_DOWN + 95) if single else ""
+    control = TRAIN.format(stop=stop, start=pairs[-1] - 5, end=pairs[-1] + 95, single=singles, current=UP_CURRENT)
+    name = f"train{code}" if temp == settings["temp"] else f"train{code}_hot"
+    text = TRAIN_DECK.format(title=f"pulse train at code {code}", header=settings["header"],
+                             netlist=settings["netlist"], root=settings["root"], temp=temp, vdd=vdd,
+                             iref=settings["iref"], code=code, fstrim=fstrim, baltrim=baltrim,
+                             up=edges(up, vdd), dn=edges(down, vdd), control=control)
+    return ngspice.run(text, settings["folder"], name)
+
+
+def trains(settings, fstrim, baltrim, temp, suffix=""):
+    """Figures of the code-255 and code-8 trains at one temperature, suffix before each unit."""
+    full = train(settings, FULL, fstrim, baltrim, temp)
+    low = train(settings, 8, fstrim, baltrim, temp)
+    charge8 = 8 * UNIT * WIDTH
+    return {f"net255{suffix}_pct": abs(share_pct(full["net"], FULL)),
+            f"net8{suffix}_pct": abs(share_pct(low["net"], 8)),
+            f"up8_abs{suffix}_pct": (low["qup"] / charge8 - 1) * 100,
+            f"dn8_abs{suffix}_pct": (-low["qdn"] / charge8 - 1) * 100,
+            f"servo255{suffix}_mv": abs(full["nctl_v"] - full["rep_v"]) * 1e3,
+            f"servo8{suffix}_mv": abs(low["nctl_v"] - low["rep_v"]) * 1e3}
+
+
+# ==============================================================================
+# Main
+# ==============================================================================
+
+def measure(settings):
+    """Both trims as production sets them, then the shipped die and its trains at the corner."""
+    figures = trim_die(settings)
+    fstrim, baltrim = figures["fstrim"], figures["baltrim"]
+    figures |= shipped(settings, fstrim, baltrim)
+    for temp, suffix in temperatures(settings):
+        figures |= trains(settings, fstrim, baltrim, temp, suffix)
+    return figures
+
+
+def settings_from(environment):
+    return ngspice.corner_settings(environment, "trim")
+
+
+def main():
+    settings = settings_from(os.environ)
+    try:
+        figures = measure(settings)
+    except (ngspice.SimulationError, KeyError, ValueError) as error:
+        sys.exit(f"trim: {error}")
+    print("\n".join(f"{name} = {value:.6g}" for name, value in figures.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
