@@ -3,8 +3,8 @@
 # plot_inl.py  datasheet plot of the untrimmed DAC INL
 # ------------------------------------------------------------------------------
 """Plots the endpoint INL of every mismatch sample of the full code sweep
-(`make inl-sweep`) as doc/dac_inl_tt.png, with the INL that superposition of
-the same sample's bit currents gives as a dashed line."""
+(`make inl-sweep`) as doc/dac_inl_tt.png, with the INL that swale.model gives
+from the same sample's bit currents and gain codes as a dashed line."""
 
 import argparse
 import sys
@@ -46,7 +46,7 @@ def main():
     axes.set_xlim(8, 255)
     axes.grid(True, alpha=0.3)
     axes.set_title(f"dac_inl_sweep, extracted DAC array, tt, {len(files)} samples, untrimmed "
-                   "(dashed: superposition)", fontsize=9)
+                   "(dashed: model)", fontsize=9)
     figure.tight_layout()
     figure.savefig(args.out, dpi=90)
     return 0

@@ -1,12 +1,14 @@
 # ------------------------------------------------------------------------------
 # dac_inl.py  untrimmed INL from the bit currents, through the model
 # ------------------------------------------------------------------------------
-"""Endpoint INL over codes 8 to 255 of one mismatch sample, from nine
-operating points: code 255 and code 255 with each bit cleared. Each bit's
-current is the drop that clearing it gives, and swale.model sums the set bits
-of every code. The pins step through the table in one .dc sweep with the idac
-tie of the model bench. `make inl-sweep` runs every code instead and prints
-how far superposition is from the sweep."""
+"""Endpoint INL over codes 8 to 255 of one mismatch sample, from fourteen
+operating points: code 255, code 255 with each bit cleared, and the gain
+codes of swale.model (8, 32, 64, 128 and 192). The model fits the bit
+currents together with the gain that the total current sets in the steer's
+mirror, and sums the set bits of every code through that gain. The pins step
+through the table in one .dc sweep with the idac tie of the model bench.
+`make inl-sweep` runs every code instead and prints how far the model is
+from the sweep."""
 
 import os
 import sys
@@ -21,12 +23,15 @@ FILE = "bits.txt"
 
 
 def table():
-    """Rows of (label, code, fstrim, baltrim, up, dn): code 255, then each bit cleared, UP on."""
-    return [("full", FULL, 8, 8, 1, 0)] + [(f"bit{bit}", FULL - (1 << bit), 8, 8, 1, 0) for bit in range(model.BITS)]
+    """Rows of (label, code, fstrim, baltrim, up, dn): code 255, each bit cleared, then the gain codes, UP on."""
+    rows = [("full", FULL, 8, 8, 1, 0)]
+    rows += [(f"bit{bit}", code, 8, 8, 1, 0) for bit, code in enumerate(model.CLEARED)]
+    rows += [(f"code{code}", code, 8, 8, 1, 0) for code in model.GAIN_CODES]
+    return rows
 
 
 def bit_currents(currents):
-    """Current of each bit, bit 0 first, from {label: current} of the table's rows."""
+    """Current of each bit, bit 0 first, as the drop that clearing it from code 255 gives."""
     full = currents["full"]
     bits = [full - currents[f"bit{bit}"] for bit in range(model.BITS)]
     if not all(bit > 0 for bit in bits):
@@ -34,9 +39,15 @@ def bit_currents(currents):
     return bits
 
 
-def figures(bits):
-    """INL, DNL and the end currents of the superposed transfer."""
-    currents = model.dac_current(bits, np.arange(256))
+def gain_fit(currents):
+    """(bit currents, gain) of the model, from {label: current} of the table's rows."""
+    return model.gain_fit(currents["full"], [currents[f"bit{bit}"] for bit in range(model.BITS)],
+                          model.GAIN_CODES, [currents[f"code{code}"] for code in model.GAIN_CODES])
+
+
+def figures(bits, gain=()):
+    """INL, DNL and the end currents of the modelled transfer."""
+    currents = model.dac_current(bits, np.arange(256), gain)
     inl = model.endpoint_inl(currents, FIRST)
     used = currents[FIRST:]
     lsb = (used[-1] - used[0]) / (FULL - FIRST)
@@ -53,7 +64,14 @@ def measure(settings):
     sweeps = [(settings["temp"], settings["vdd"], FILE)]
     ngspice.run(model_bench.deck(settings, rows, sweeps), settings["folder"], "dac_inl")
     sweep = model_bench.read_sweep(settings["folder"] / FILE, rows)
-    return figures(bit_currents({label: float(values[0]) for label, values in sweep.items()}))
+    currents = {label: float(values[0]) for label, values in sweep.items()}
+
+    # The bits alone are kept beside the model for comparison with earlier runs.
+    bits, gain = gain_fit(currents)
+    values = figures(bits, gain)
+    values["inl_bits_lsb"] = figures(bit_currents(currents))["inl_lsb"]
+    values["gain_8_pct"] = 100 * float(model.current_gain(gain, model.dac_current(bits, 8) / sum(bits)) - 1)
+    return values
 
 
 def settings_from(environment):

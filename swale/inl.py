@@ -2,14 +2,18 @@
 # inl.py  endpoint INL and DNL of the DAC sweep
 # ------------------------------------------------------------------------------
 """Post of the full code sweep (`make inl-sweep`). Besides the sweep's own
-INL it gives the INL that superposition of the bit currents predicts, each
-bit the drop of clearing it from code 255, as the CI's dac_inl bench computes
-it, and the largest difference between the two over the codes."""
+INL it gives the INL that swale.model predicts from the sweep's own points at
+code 255, code 255 with each bit cleared and the gain codes, as the CI's
+dac_inl bench computes it, and the largest difference between the two over
+the codes. The same difference for the bits alone, each the drop of clearing
+it from code 255, is printed beside it."""
 
 import math
 import os
 import sys
 from pathlib import Path
+
+from swale import model
 
 FIRST_CODE = 8
 LAST_CODE = 255
@@ -60,17 +64,25 @@ def endpoint_fit(currents, first=FIRST_CODE, last=LAST_CODE):
     return lsb, inl, dnl
 
 
-def superposed(currents, first=FIRST_CODE, last=LAST_CODE):
-    """{code: current} that the bit currents give, each the drop of clearing its bit from the last code."""
-    bits = [currents[last] - currents[last - (1 << bit)] for bit in range(last.bit_length())]
-    return {code: sum(current for bit, current in enumerate(bits) if code >> bit & 1)
-            for code in range(first, last + 1)}
+def superposed(currents, gain_codes=model.GAIN_CODES, first=FIRST_CODE):
+    """{code: current} that swale.model gives from the sweep's points at code 255, code 255 with
+    each bit cleared and gain_codes; with no gain codes, the sum of the bits alone."""
+    try:
+        full, cleared = currents[LAST_CODE], [currents[code] for code in model.CLEARED]
+        if gain_codes:
+            bits, gain = model.gain_fit(full, cleared, gain_codes, [currents[code] for code in gain_codes])
+        else:
+            bits, gain = [full - current for current in cleared], ()
+        predicted = model.dac_current(bits, range(first, LAST_CODE + 1), gain)
+    except ValueError as error:
+        raise DataError(f"the model cannot be fitted to the sweep: {error}") from None
+    return dict(zip(range(first, LAST_CODE + 1), predicted.tolist()))
 
 
-def superposition_difference(currents):
-    """Largest |INL of the sweep - INL of superposition| over the codes, in LSB, and its code."""
+def superposition_difference(currents, gain_codes=model.GAIN_CODES):
+    """Largest |INL of the sweep - INL of the model| over the codes, in LSB, its code and the model's INL."""
     _, swept, _ = endpoint_fit(currents)
-    _, predicted, _ = endpoint_fit(superposed(currents))
+    _, predicted, _ = endpoint_fit(superposed(currents, gain_codes))
     code = max(swept, key=lambda key: abs(swept[key] - predicted[key]))
     return abs(swept[code] - predicted[code]), code, predicted
 
@@ -83,6 +95,7 @@ def main():
         currents = read(Path(folder) / DATA_FILE)
         lsb, inl, dnl = endpoint_fit(currents)
         difference, difference_code, predicted = superposition_difference(currents)
+        bits_difference, bits_code, _ = superposition_difference(currents, ())
     except DataError as error:
         sys.exit(f"inl: {error}")
 
@@ -96,6 +109,8 @@ def main():
     print(f"inl_superposition_lsb = {max(abs(value) for value in predicted.values()):.6g}")
     print(f"superposition_difference_lsb = {difference:.6g}")
     print(f"superposition_difference_code = {difference_code}")
+    print(f"bits_difference_lsb = {bits_difference:.6g}")
+    print(f"bits_difference_code = {bits_code}")
 
 
 if __name__ == "__main__":

@@ -64,12 +64,19 @@ def _nearest_to_nominal(costs, codes):
 # DAC and INL
 # ==============================================================================
 
-def dac_current(bit_currents, codes):
-    """Current of each code, the sum of the currents of its set bits (bit 0 first)."""
+def dac_current(bit_currents, codes, gain=()):
+    """Current of each code, the sum of the currents of its set bits (bit 0 first), times the
+    gain at that sum where gain holds coefficients from gain_fit."""
     bits = _values(bit_currents, "bit_currents", BITS, low=0.0)
     codes = _integers(codes, "codes", range(256))
     set_bits = (codes[..., None] >> np.arange(BITS)) & 1
-    return set_bits @ bits
+    summed = set_bits @ bits
+    if len(gain) == 0:
+        return summed
+    if not bits.sum() > 0:
+        raise ValueError("bit_currents must not all be zero where a gain is applied")
+    on = summed > 0
+    return np.where(on, summed * current_gain(gain, np.where(on, summed, 1) / bits.sum()), 0.0)
 
 
 def endpoint_inl(currents, first=8):
@@ -89,6 +96,83 @@ def endpoint_inl(currents, first=8):
 def inl_lsb(currents, first=8):
     """Largest endpoint INL magnitude in LSB."""
     return float(np.max(np.abs(endpoint_inl(currents, first))))
+
+
+# ==============================================================================
+# Gain over the total current
+# ==============================================================================
+# The code's current reaches the output through the P0 to P1 mirror of the
+# steer, whose degeneration runs from 8 mV at code 8 to 0.2 V at code 255, so a
+# threshold offset between the two gives a ratio that moves with the total
+# current. Bits read by clearing each from code 255 carry the gain at their own
+# level as well, so the fit solves for the bits and the gain together.
+#
+# The gain is a polynomial in the logarithm of the summed current over its
+# full-scale value, which is zero at code 255. On some dies it rises toward
+# code 8 nearly as the inverse of the current, which a polynomial in the
+# current itself does not follow, so code 8 is one of the gain codes.
+
+CLEARED    = tuple(255 - (1 << bit) for bit in range(BITS))
+GAIN_CODES = (8, 32, 64, 128, 192)
+GAIN_ORDER = 4
+
+
+def _gain_terms(fraction, order):
+    """Powers 1..order of ln(fraction), each zero at full scale."""
+    return np.log(np.asarray(fraction, dtype=float))[..., None] ** np.arange(1, order + 1)
+
+
+def current_gain(gain, fraction):
+    """Gain at a summed bit current given as a fraction of the full-scale sum."""
+    gain = _values(gain, "gain")
+    if gain.ndim != 1 or not 1 <= len(gain) <= 8:
+        raise ValueError(f"gain must hold 1 to 8 coefficients, not shape {gain.shape}")
+    fraction = _values(fraction, "fraction")
+    if not np.all(fraction > 0):
+        raise ValueError("fraction must be positive")
+    return 1 + _gain_terms(fraction, len(gain)) @ gain
+
+
+def gain_fit(full, cleared, codes, currents, order=GAIN_ORDER):
+    """(bit currents, gain) that give the currents of code 255, code 255 with each bit cleared
+    (bit 0 first) and the whole codes, through dac_current."""
+    full = float(_values(full, "full"))
+    if not full > 0:
+        raise ValueError("the full-scale current must be positive")
+    cleared = _values(cleared, "cleared", BITS, low=0.0)
+    codes = _integers(codes, "codes", range(1, 255))
+    if codes.ndim != 1 or len(set(codes.tolist())) != len(codes) or set(codes.tolist()) & set(CLEARED):
+        raise ValueError("codes must be distinct and none may be code 255 with one bit cleared")
+    currents = _values(currents, "currents", len(codes), low=0.0)
+    order = int(_integers(order, "order", range(1, 9)))
+    if order > len(codes):
+        raise ValueError(f"a gain of order {order} needs as many gain codes, not {len(codes)}")
+
+    # rows of the fit, in units of the full-scale current
+    rows = np.concatenate([[255], CLEARED, codes])
+    measured = np.concatenate([[full], cleared, currents]) / full
+    set_bits = (rows[:, None] >> np.arange(BITS)) & 1
+
+    # Each row is linear in the bits and the gain once the gain's terms are
+    # taken at the summed current of the pass before. The gain moves those
+    # sums by about its own departure from 1, a percent or so, and the passes
+    # settle in three or four.
+    bits = 1 - cleared / full
+    if not np.all(bits > 0):
+        raise ValueError("clearing a bit must lower the current below that of code 255")
+    for _ in range(20):
+        summed = set_bits @ bits
+        matrix = np.hstack([set_bits, summed[:, None] * _gain_terms(summed / bits.sum(), order)])
+        if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+            raise ValueError(f"codes {codes.tolist()} cannot fix a gain of order {order}")
+        solution = np.linalg.lstsq(matrix, measured, rcond=None)[0]
+        settled = np.max(np.abs(solution[:BITS] - bits)) < 1e-12
+        bits, gain = solution[:BITS], solution[BITS:]
+        if not np.all(bits > 0):
+            raise ValueError(f"a bit current is not positive: {(bits * full).tolist()}")
+        if settled:
+            return bits * full, gain
+    raise ValueError("the gain fit did not settle")
 
 
 # ==============================================================================
@@ -133,6 +217,20 @@ def balance_fit(code_a, net_a, code_b, net_b):
     net_a, net_b = (float(_values(net, "net")) for net in (net_a, net_b))
     slope = (net_b - net_a) / (code_b - code_a)
     return net_a - slope * code_a, slope
+
+
+def balanced_up(up_nominal, slope_pct, baltrim, up_reference):
+    """UP current at baltrim from that at the nominal code.
+
+    The balance runs give the net in % of one nominal full-scale pulse, so a step moves UP by
+    slope_pct % of FULL_SCALE where UP was up_reference; the corner keeps that share."""
+    up_nominal, up_reference = (float(_values(value, name)) for value, name in
+                                ((up_nominal, "up_nominal"), (up_reference, "up_reference")))
+    if not (up_nominal > 0 and up_reference > 0):
+        raise ValueError("UP currents must be positive")
+    slope_pct = float(_values(slope_pct, "slope_pct"))
+    baltrim = int(_integers(baltrim, "baltrim", TRIM_CODES))
+    return up_nominal * (1 + slope_pct / 100 * FULL_SCALE / up_reference * (baltrim - NOMINAL))
 
 
 def balance_trim(code_a, net_a, code_b, net_b):
@@ -301,7 +399,8 @@ def fractional_spur_dbc(mismatch, n_int, fraction, code, f_ref=F_REF, length=2 *
 @dataclass
 class Parameters:
     """Measurements of one corner and sample. The *_trim fields and the balance
-    runs are taken at 3.3 V and 27 C, and the bit currents at fstrim 8."""
+    runs are taken at 3.3 V and 27 C, and the bit currents (UP on) and the DN
+    currents at fstrim 8 and baltrim 8."""
     bits_trim:      list     # A, bit 0 first
     bits_corner:    list     # A, bit 0 first
     base_trim:      float    # reference base, any unit
@@ -311,6 +410,8 @@ class Parameters:
     balance_codes:  tuple    # two baltrim codes
     balance_nets:   tuple    # their nets, % of one pulse
     noise_density:  float    # A/rtHz at code 255, both switches on
+    down_trim:      float    # A, DN alone at code 255, both trims at 8
+    down_corner:    float
 
 
 def fit(params):
@@ -318,18 +419,27 @@ def fit(params):
     codes = np.array(CODES)
     ideal = codes * LSB
 
-    # full-scale trim at the trim condition
-    fstrim = full_scale_trim(dac_current(params.bits_trim, 255), params.base_trim, params.legs_trim)
-
-    # currents at the corner
-    untrimmed = dac_current(params.bits_corner, codes)
-    trimmed = trimmed_current(params.bits_corner, params.base_corner, params.legs_corner, fstrim, codes)
-    by_code = np.zeros(256)
-    by_code[codes] = untrimmed
-
-    # balance trim
+    # Production trims the full scale on the DN current, which the balance
+    # trim leaves alone, aimed where the mean of UP and DN at the nominal
+    # codes is right, then the balance at code 255.
+    down_trim, down_corner = (float(_values(value, name, low=0.0)) for value, name in
+                              ((params.down_trim, "down_trim"), (params.down_corner, "down_corner")))
+    up_trim = dac_current(params.bits_trim, 255)
+    aim = 2 * FULL_SCALE * down_trim / (up_trim + down_trim)
+    fstrim = full_scale_trim(down_trim, params.base_trim, params.legs_trim, aim)
     (code_a, code_b), (net_a, net_b) = params.balance_codes, params.balance_nets
     baltrim, residual = balance_trim(code_a, net_a, code_b, net_b)
+    _, slope = balance_fit(code_a, net_a, code_b, net_b)
+
+    # Shipped state at the corner: the mean of UP and DN held alone at code
+    # 255. The other codes keep the UP bits' shape at that full scale.
+    untrimmed = dac_current(params.bits_corner, codes)
+    up_corner = untrimmed[-1]
+    ratio = trim_ratio(params.base_corner, params.legs_corner, fstrim)
+    shipped = ratio * (balanced_up(up_corner, slope, baltrim, up_trim) + down_corner) / 2
+    trimmed = untrimmed * shipped / up_corner
+    by_code = np.zeros(256)
+    by_code[codes] = untrimmed
 
     # With equal pulses the net is i_cp * mismatch * PULSE, so the balance
     # residual in % of one pulse is the mismatch in %.

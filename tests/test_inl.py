@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from swale import inl
+from swale import inl, model
 
 CASES = Path(__file__).parent / "cases"
 LSB = 1.25e-6
@@ -96,12 +96,47 @@ def test_superposition_misses_a_raised_code():
     assert code == 100
 
 
-def test_superposition_reads_the_bits_below_full_scale():
+def test_bits_alone_are_read_below_full_scale():
     # lowering code 127 raises bit 7, which every code from 128 carries, and no other bit
     currents = ideal()
     currents[127] -= 1.0 * LSB
-    assert inl.superposed(currents)[128] == pytest.approx(128 * LSB + LSB)
-    assert inl.superposed(currents)[127] == pytest.approx(127 * LSB)
+    assert inl.superposed(currents, ())[128] == pytest.approx(128 * LSB + LSB)
+    assert inl.superposed(currents, ())[127] == pytest.approx(127 * LSB)
+
+
+def through_mirror(bits):
+    """A transfer whose steer mirror is 0.45 % strong at code 8 and 0.1 % at mid-scale, against code 255."""
+    summed = binary(bits)
+    return {code: current * (1 + 0.002 / (0.3 + current / summed[255])) / (1 + 0.002 / 1.3)
+            for code, current in summed.items()}
+
+
+def test_model_follows_the_mirror_where_the_bits_alone_miss():
+    bits = [LSB * (1 << bit) * (1 + 0.01 * (-1) ** bit) for bit in range(8)]
+    currents = through_mirror(bits)
+    difference, _, _ = inl.superposition_difference(currents)
+    alone, _, _ = inl.superposition_difference(currents, ())
+    assert difference < 0.01
+    assert alone > 0.1
+
+
+def test_model_follows_a_transistor_sweep():
+    # tt sample 3 of the full sweep, where the bits alone read 0.24 LSB off at code 95
+    currents = inl.read(CASES / "dac_inl_sweep_tt3.txt")
+    difference, _, _ = inl.superposition_difference(currents)
+    alone, code, _ = inl.superposition_difference(currents, ())
+    assert difference < 0.01
+    assert alone == pytest.approx(0.241, abs=0.001)
+    assert code == 95
+
+
+def test_a_garbled_gain_code_is_refused():
+    currents = ideal()
+    currents[model.GAIN_CODES[1]] = -1e-6
+    with pytest.raises(inl.DataError):
+        inl.superposed(currents)
+    with pytest.raises(inl.DataError):
+        inl.superposition_difference(currents)
 
 
 def run_main(folder):
@@ -120,6 +155,8 @@ def test_main_prints_the_figures(tmp_path):
     assert float(figures["lsb_ua"]) == pytest.approx(1.25, rel=1e-6)
     assert float(figures["superposition_difference_lsb"]) == pytest.approx(0.5, rel=1e-4)
     assert float(figures["inl_superposition_lsb"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(figures["bits_difference_lsb"]) == pytest.approx(0.5, rel=1e-4)
+    assert int(figures["bits_difference_code"]) == 100
 
 
 @pytest.mark.parametrize("name", ["dac_inl_short.txt", "dac_inl_garbled.txt"])
@@ -133,18 +170,19 @@ def test_main_fails_without_a_file(tmp_path):
 
 
 # ==============================================================================
-# Code sweep of benches/dac_inl_sweep.sp
+# Code sweeps of benches/dac_inl_sweep.sp and dac_inl_sweep_held.sp
 # ==============================================================================
 
 SWEEP_PARTS = (".func", "vstep", "bcode", "rcode", "btie", "brep")
 
+ROOT = Path(__file__).parent.parent
+BENCH = ROOT / "benches" / "dac_inl_sweep.sp"
+HELD = ROOT / "benches" / "dac_inl_sweep_held.sp"
 
-BENCH = Path(__file__).parent.parent / "benches" / "dac_inl_sweep.sp"
 
-
-def sweep_table(tmp_path):
+def sweep_table(tmp_path, bench=BENCH):
     """Code pins, tie and replica current at every point of the bench's sweep, on stand-in nodes."""
-    deck = BENCH.read_text()
+    deck = bench.read_text()
     lines = [line for line in deck.splitlines() if line.startswith(SWEEP_PARTS)]
     control = ["dc vstep 24 767 1",
                "wrdata sweep.txt " + " ".join(f"v(code{bit})" for bit in range(8)) + " i(vtie) i(vrep)"]
@@ -163,9 +201,10 @@ def sweep_table(tmp_path):
     return table
 
 
-def test_sweep_frees_idac_at_every_measured_code(tmp_path):
-    assert "id_all[3*k + 2]" in BENCH.read_text()
-    table = sweep_table(tmp_path)
+@pytest.mark.parametrize("bench", [BENCH, HELD], ids=["sweep", "held"])
+def test_sweep_frees_idac_at_every_measured_code(tmp_path, bench):
+    assert "id_all[3*k + 2]" in bench.read_text()
+    table = sweep_table(tmp_path, bench)
     assert sorted(table) == list(range(24, 768))
     for step, (code, tie, replica) in table.items():
         wanted, phase = divmod(step, 3)
@@ -173,6 +212,36 @@ def test_sweep_frees_idac_at_every_measured_code(tmp_path):
         assert code == held
         assert replica == pytest.approx(-held * 1.25e-6, rel=1e-9)
         assert tie == (pytest.approx(0.0, abs=1e-15) if phase == 2 else pytest.approx(-1.0, rel=1e-6))
+
+
+def instances(text):
+    """(name, cell) of every subcircuit instance, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [(line.split()[0], line.split()[-1]) for line in lines if line.startswith("x")]
+
+
+def test_held_sweep_draws_the_same_devices():
+    # A mismatch sample draws its devices in deck order, so the held deck must
+    # place the cells of pump_core.inc where the sweep includes it.
+    core = instances((ROOT / "benches" / "pump_core.inc").read_text())
+    held = instances(HELD.read_text())
+    assert held == core + [("xrep_steer", "swale_steer")]
+    assert instances(BENCH.read_text()) == [("xrep_steer", "swale_steer")]
+    assert BENCH.read_text().index(".include pump_core.inc") < BENCH.read_text().index("xrep_steer")
+
+
+def test_held_sweep_measures_the_dac_at_the_mirror_level():
+    text = HELD.read_text()
+    assert "let id_all = i(vlevel)" in text
+    assert any(line.split()[:3] == ["vlevel", "vdd", "ihold"] for line in text.splitlines())
+    assert any(line.split() == ["fcopy", "idac", "0", "vlevel", "1"] for line in text.splitlines())
+    xdac = [line for line in text.replace("\n+", " ").splitlines() if line.startswith("xdac")]
+    assert xdac[0].split()[-4] == "ihold"
 
 
 # ==============================================================================
@@ -194,6 +263,8 @@ def test_sweep_table_has_a_row_a_sample_in_order(tmp_path):
     assert [int(line.split()[0]) for line in lines] == [2, 10]
     assert [float(word) for word in lines[0].split()[1:4]] == [0.5, 0.0, 0.5]
     assert int(lines[0].split()[4]) == 100
+    assert float(lines[0].split()[5]) == 0.5
+    assert int(lines[0].split()[6]) == 100
 
 
 def test_sweep_table_fails_on_a_garbled_or_missing_sample(tmp_path):

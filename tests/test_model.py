@@ -113,6 +113,116 @@ def test_bad_sweeps_are_refused():
 
 
 # ==============================================================================
+# Gain over the total current
+# ==============================================================================
+
+UNEVEN_BITS = [weight * (1 + error) for weight, error in
+               zip(IDEAL_BITS, [0.02, -0.015, 0.01, -0.01, 0.006, -0.004, 0.003, -0.002])]
+
+
+def compressive(fraction, offset=0.002, knee=0.3):
+    """Gain of a mirror whose offset weighs offset / (knee + fraction), 1 at full scale."""
+    return (1 + offset / (knee + fraction)) / (1 + offset / (knee + 1))
+
+
+def through_mirror(bits, gain=compressive):
+    summed = model.dac_current(bits, np.arange(256))
+    return summed * gain(summed / summed[255])
+
+
+def fitted(currents, order=model.GAIN_ORDER):
+    return model.gain_fit(currents[255], currents[list(model.CLEARED)], model.GAIN_CODES,
+                          currents[list(model.GAIN_CODES)], order)
+
+
+def test_no_gain_leaves_the_sum():
+    codes = np.arange(256)
+    assert np.array_equal(model.dac_current(UNEVEN_BITS, codes, ()), model.dac_current(UNEVEN_BITS, codes))
+    assert model.dac_current(UNEVEN_BITS, codes, [0.0, 0.0]) == pytest.approx(model.dac_current(UNEVEN_BITS, codes))
+    assert model.current_gain([0.01, 0.02], 1.0) == 1.0
+    assert model.current_gain([0.01, 0.02], 0.5) == pytest.approx(1 + 0.01 * math.log(0.5) + 0.02 * math.log(0.5) ** 2)
+    assert model.dac_current(UNEVEN_BITS, 0, [0.01]) == 0
+
+
+def test_polynomial_gain_is_recovered_exactly():
+    gain = [-0.004, 0.003, 0.001, 0.0002]
+    currents = model.dac_current(UNEVEN_BITS, np.arange(256), gain)
+    bits, found = fitted(currents)
+    assert bits == pytest.approx(UNEVEN_BITS, rel=1e-9)
+    assert found == pytest.approx(gain, rel=1e-6)
+
+
+def test_compressive_mirror_is_followed():
+    direct = model.endpoint_inl(through_mirror(UNEVEN_BITS))
+    bits, gain = fitted(through_mirror(UNEVEN_BITS))
+    for code in (8, 32, 127, 128, 191, 250):
+        level = model.dac_current(bits, code) / sum(bits)
+        assert model.current_gain(gain, level) == pytest.approx(compressive(level), abs=5e-5)
+
+    # 0.01 LSB holds the model, and a gain twice as strong or of the other sign misses it
+    modelled = model.endpoint_inl(model.dac_current(bits, np.arange(256), gain))
+    assert np.max(np.abs(modelled - direct)) < 0.01
+    for wrong in (2 * gain, -gain):
+        assert np.max(np.abs(model.endpoint_inl(model.dac_current(bits, np.arange(256), wrong)) - direct)) > 0.1
+
+    # the bits alone, each the drop from code 255, miss the mirror by 0.12 LSB
+    currents = through_mirror(UNEVEN_BITS)
+    drops = currents[255] - currents[list(model.CLEARED)]
+    assert np.max(np.abs(model.endpoint_inl(model.dac_current(drops, np.arange(256))) - direct)) > 0.1
+
+
+def test_ideal_transfer_needs_no_gain():
+    bits, gain = fitted(model.dac_current(IDEAL_BITS, np.arange(256)))
+    assert bits == pytest.approx(IDEAL_BITS, rel=1e-9)
+    assert np.max(np.abs(gain)) < 1e-9
+
+
+@pytest.mark.parametrize("change", [
+    {"full": np.nan},
+    {"full": -1e-4},
+    {"cleared": "short"},
+    {"cleared": "nan"},
+    {"cleared": "above"},
+    {"codes": (8, 32, 64, 128, 127)},
+    {"codes": (8, 32, 64, 64, 192)},
+    {"codes": (8, 32, 64, 128, 255)},
+    {"codes": (8, 32, 64, 128, 192.5)},
+    {"currents": "short"},
+    {"currents": "nan"},
+    {"order": 6},
+    {"order": 0},
+])
+def test_garbled_fit_inputs_are_refused(change):
+    currents = through_mirror(UNEVEN_BITS)
+    arguments = {"full": currents[255], "cleared": currents[list(model.CLEARED)], "codes": model.GAIN_CODES,
+                 "currents": currents[list(model.GAIN_CODES)], "order": model.GAIN_ORDER}
+    for name, value in change.items():
+        if value == "short":
+            value = arguments[name][:-1]
+        elif value == "nan":
+            value = np.where(np.arange(len(arguments[name])) == 1, np.nan, arguments[name])
+        elif value == "above":
+            value = np.where(np.arange(len(arguments[name])) == 2, 1.01 * arguments["full"], arguments[name])
+        arguments[name] = value
+    with pytest.raises(ValueError):
+        model.gain_fit(**arguments)
+
+
+def test_a_fit_without_enough_codes_fails():
+    currents = through_mirror(UNEVEN_BITS)
+    with pytest.raises(ValueError):
+        model.gain_fit(currents[255], currents[list(model.CLEARED)], (), [], 1)
+    with pytest.raises(ValueError):
+        model.gain_fit(currents[255], currents[list(model.CLEARED)], (128,), [currents[128]], 2)
+
+
+@pytest.mark.parametrize("gain", [[np.nan], [[0.01]], list(np.zeros(9))])
+def test_bad_gains_are_refused(gain):
+    with pytest.raises(ValueError):
+        model.dac_current(IDEAL_BITS, 100, gain)
+
+
+# ==============================================================================
 # Full-scale trim
 # ==============================================================================
 
@@ -438,21 +548,24 @@ def parameters(**changes):
         base_trim=9.2e-6, legs_trim=[1e-7, 2e-7, 4e-7, 8e-7],
         base_corner=9.2e-6, legs_corner=[1e-7, 2e-7, 4e-7, 8e-7],
         balance_codes=(4, 12), balance_nets=(-1.2, 2.8),
-        noise_density=10e-12)
+        noise_density=10e-12, down_trim=1.02 * model.FULL_SCALE, down_corner=0.99 * model.FULL_SCALE)
     values.update(changes)
     return model.Parameters(**values)
 
 
 def test_fit_of_one_sample():
     result = model.fit(parameters())
-    # 2 % high at the trim condition takes fstrim 6, 0.98 of nominal
+    # DN 2 % high at the trim condition takes fstrim 6, 0.98 of nominal, and
+    # baltrim 6 takes UP down by two steps of 0.5 % of full scale
     assert result["fstrim"] == 6
-    full_scale = 0.98 * 0.99 * (model.FULL_SCALE + 0.5 * LSB)
+    up_corner = 0.99 * (model.FULL_SCALE + 0.5 * LSB)
+    up_balanced = up_corner * (1 - 0.01 / 1.02)
+    full_scale = 0.98 * (up_balanced + 0.99 * model.FULL_SCALE) / 2
     assert result["full_scale"] == pytest.approx(full_scale)
     assert result["full_scale_error_pct"] == pytest.approx(100 * (full_scale / model.FULL_SCALE - 1))
     assert len(result["codes"]) == 248
     assert result["error_untrimmed_pct"][0] == pytest.approx(-1.0)
-    assert result["error_trimmed_pct"][0] == pytest.approx(100 * (0.98 * 0.99 - 1))
+    assert result["error_trimmed_pct"][0] == pytest.approx(100 * (0.99 * full_scale / up_corner - 1))
     assert result["inl_lsb"] == pytest.approx(0.256566, abs=1e-6)
     assert (result["baltrim"], result["balance_residual_pct"]) == (6, pytest.approx(-0.2))
     assert result["phase_noise_dbc"][100 - 8] == pytest.approx(-106.061, abs=0.002)
@@ -460,11 +573,37 @@ def test_fit_of_one_sample():
         -0.002, model.SPUR_N, model.SPUR_FRACTION, model.SPUR_N)[0])
 
 
+def test_full_scale_is_trimmed_on_the_down_current_for_the_mean():
+    # UP 2 % high alone would take fstrim 6 and DN 2 % low alone 10; their
+    # mean is right at 8
+    result = model.fit(parameters(down_trim=0.98 * model.FULL_SCALE))
+    assert result["fstrim"] == 8
+    result = model.fit(parameters(down_trim=1.00 * model.FULL_SCALE))
+    assert result["fstrim"] == 7
+
+
+def test_balanced_up_moves_by_its_slope():
+    assert model.balanced_up(300e-6, 0.5, 6, model.FULL_SCALE) == pytest.approx(297e-6)
+    assert model.balanced_up(300e-6, 0.5, 10, model.FULL_SCALE) == pytest.approx(303e-6)
+    assert model.balanced_up(300e-6, -0.5, 10, model.FULL_SCALE) == pytest.approx(297e-6)
+    assert model.balanced_up(300e-6, 0.5, 10, model.FULL_SCALE / 2) == pytest.approx(306e-6)
+    assert model.balanced_up(300e-6, 0.5, 8, model.FULL_SCALE) == pytest.approx(300e-6)
+
+
+@pytest.mark.parametrize("arguments", [(-1e-6, 0.5, 6, 3e-4), (3e-4, np.nan, 6, 3e-4), (3e-4, 0.5, 16, 3e-4),
+                                       (3e-4, 0.5, 6, 0.0)])
+def test_balanced_up_refuses_bad_input(arguments):
+    with pytest.raises(ValueError):
+        model.balanced_up(*arguments)
+
+
 def test_fit_refuses_a_bad_sample():
     with pytest.raises(ValueError):
         model.fit(parameters(bits_corner=IDEAL_BITS[:7]))
     with pytest.raises(ValueError):
         model.fit(parameters(noise_density=np.nan))
+    with pytest.raises(ValueError):
+        model.fit(parameters(down_corner=-1e-6))
 
 
 # ==============================================================================
