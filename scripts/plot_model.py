@@ -72,17 +72,16 @@ def plot(data, folder):
     for number, sample in enumerate(data["samples"], 1):
         try:
             fields = {name: sample[name] for name in SAMPLE_FIELDS}
+            fields["gain_corner"] = tuple(sample.get("gain_corner", ()))
             result = model.fit(model.Parameters(**fields, noise_density=data["noise_density"]))
         except (KeyError, TypeError, ValueError) as error:
             raise ValueError(f"sample {number}: {error!r}") from None
-        fstrim, untrimmed = result["fstrim"], model.dac_current(sample["bits_corner"], codes)
+        fstrim = result["fstrim"]
         line, = error_axes.plot(codes, result["error_untrimmed_pct"], linestyle="--", linewidth=0.8)
         error_axes.plot(codes, result["error_trimmed_pct"], color=line.get_color(), linewidth=0.8,
                         label=f"sample {number}, fstrim {fstrim}, baltrim {result['baltrim']}")
 
-        by_code = np.zeros(256)
-        by_code[codes] = untrimmed
-        inl_axes.plot(codes, model.endpoint_inl(by_code), linewidth=0.8, label=f"sample {number}")
+        inl_axes.plot(codes, result["inl"], linewidth=0.8, label=f"sample {number}")
 
     error_axes.set_xlabel("code")
     error_axes.set_ylabel("error against code x 1.25 uA (%)")

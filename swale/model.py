@@ -412,6 +412,7 @@ class Parameters:
     noise_density:  float    # A/rtHz at code 255, both switches on
     down_trim:      float    # A, DN alone at code 255, both trims at 8
     down_corner:    float
+    gain_corner:    tuple = ()   # gain_fit coefficients over the total current
 
 
 def fit(params):
@@ -433,7 +434,7 @@ def fit(params):
 
     # Shipped state at the corner: the mean of UP and DN held alone at code
     # 255. The other codes keep the UP bits' shape at that full scale.
-    untrimmed = dac_current(params.bits_corner, codes)
+    untrimmed = dac_current(params.bits_corner, codes, params.gain_corner)
     up_corner = untrimmed[-1]
     ratio = trim_ratio(params.base_corner, params.legs_corner, fstrim)
     shipped = ratio * (balanced_up(up_corner, slope, baltrim, up_trim) + down_corner) / 2

@@ -6,8 +6,8 @@ full-scale current with the transistors'.
 
 One deck steps the pump's static pins through a table in a .dc sweep, at the
 trim condition (3.3 V, 27 C) and at the corner where that differs: code 255, code
-255 with each bit cleared, DN alone at code 255, UP and DN held on together at
-two balance codes,
+255 with each bit cleared, the gain codes of the model, DN alone at code 255,
+UP and DN held on together at two balance codes,
 and last every trim leg switched on, where the drain currents of the base and
 the legs are read. The .noise run of the noise bench gives the pump noise.
 The transistors' shipped full scale comes from the trims and the held
@@ -39,6 +39,7 @@ def table():
     """Rows of (label, code, fstrim, baltrim, up, dn) in sweep order."""
     rows = [("full", FULL, 8, 8, 1, 0)]
     rows += [(f"bit{bit}", FULL - (1 << bit), 8, 8, 1, 0) for bit in range(8)]
+    rows += [(f"code{code}", code, 8, 8, 1, 0) for code in model.GAIN_CODES]
     rows += [("down", FULL, 8, 8, 0, 1)]
     rows += [(f"held{trim}", FULL, 8, trim, 1, 1) for trim in BALANCE_CODES]
     rows += [("legs", FULL, 15, 8, 1, 0)]
@@ -161,13 +162,15 @@ def read_sweep(path, rows):
 
 
 def block_figures(currents):
-    """Bit currents, trim base and legs, and the held net shares of one sweep."""
+    """Bit currents with the gain over the total current, trim base and legs, the DN current and
+    the held net shares of one sweep."""
     full = currents["full"][0]
-    bits = [float(full - currents[f"bit{bit}"][0]) for bit in range(8)]
+    bits, gain = model.gain_fit(full, [currents[f"bit{bit}"][0] for bit in range(8)], model.GAIN_CODES,
+                                [currents[f"code{code}"][0] for code in model.GAIN_CODES])
     base, *legs = (float(value) for value in currents["legs"][1:])
     nets = tuple(float(100 * currents[f"held{trim}"][0] / (FULL * model.LSB)) for trim in BALANCE_CODES)
-    return {"full": float(full), "bits": bits, "base": base, "legs": legs, "nets": nets,
-            "down": float(-currents["down"][0])}
+    return {"full": float(full), "bits": [float(bit) for bit in bits], "gain": [float(value) for value in gain],
+            "base": base, "legs": legs, "nets": nets, "down": float(-currents["down"][0])}
 
 
 # ==============================================================================
@@ -200,7 +203,7 @@ def main():
             base_trim=at_trim["base"], legs_trim=at_trim["legs"],
             base_corner=corner["base"], legs_corner=corner["legs"],
             balance_codes=BALANCE_CODES, balance_nets=at_trim["nets"], noise_density=density,
-            down_trim=at_trim["down"], down_corner=corner["down"])
+            down_trim=at_trim["down"], down_corner=corner["down"], gain_corner=tuple(corner["gain"]))
         result = model.fit(parameters)
     except (ngspice.SimulationError, ValueError, OSError, KeyError) as error:
         sys.exit(f"model: {error}")
@@ -209,7 +212,7 @@ def main():
               "base_trim": at_trim["base"], "legs_trim": at_trim["legs"],
               "base_corner": corner["base"], "legs_corner": corner["legs"],
               "balance_codes": list(BALANCE_CODES), "balance_nets": list(at_trim["nets"]), "noise_density": density,
-              "down_trim": at_trim["down"], "down_corner": corner["down"]}
+              "down_trim": at_trim["down"], "down_corner": corner["down"], "gain_corner": corner["gain"]}
     (folder / "model_parameters.json").write_text(json.dumps(record, indent=1) + "\n")
 
     error_trimmed = result["error_trimmed_pct"]

@@ -597,6 +597,16 @@ def test_balanced_up_refuses_bad_input(arguments):
         model.balanced_up(*arguments)
 
 
+def test_fit_reads_the_corner_through_its_gain():
+    # a gain 1 % low at a tenth of full scale bows the INL down at low codes
+    gain = (-0.01 / np.log(0.1),)
+    plain, bowed = model.fit(parameters()), model.fit(parameters(gain_corner=gain))
+    currents = model.dac_current(parameters().bits_corner, np.arange(256), gain)
+    assert bowed["inl_lsb"] == pytest.approx(model.inl_lsb(currents), rel=1e-9)
+    assert bowed["inl_lsb"] != pytest.approx(plain["inl_lsb"], rel=1e-3)
+    assert bowed["full_scale"] == pytest.approx(plain["full_scale"], rel=1e-12)
+
+
 def test_fit_refuses_a_bad_sample():
     with pytest.raises(ValueError):
         model.fit(parameters(bits_corner=IDEAL_BITS[:7]))

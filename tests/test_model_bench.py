@@ -42,6 +42,7 @@ def test_table_changes_the_trim_once_and_last():
     assert trims[-1] == 15 and set(trims[:-1]) == {8}
     assert [row[0] for row in ROWS[1:9]] == [f"bit{bit}" for bit in range(8)]
     assert all(row[1] == 255 - (1 << bit) for bit, row in enumerate(ROWS[1:9]))
+    assert [row[1] for row in ROWS if row[0].startswith("code")] == list(model.GAIN_CODES)
 
 
 def test_pin_levels_follow_the_row():
@@ -65,8 +66,9 @@ def test_bits_legs_and_nets_from_a_sweep(tmp_path):
     assert figures["legs"] == pytest.approx(LEGS)
     # held at baltrim 4 and 12: -2.1 % and +1.9 % of one pulse
     assert figures["nets"] == pytest.approx((-2.1, 1.9))
-    # DN alone reads positive
+    # DN alone reads positive, and a linear pump has no gain over the total current
     assert figures["down"] == pytest.approx(0.99 * sum(BITS), rel=1e-9)
+    assert figures["gain"] == pytest.approx([0.0] * model.GAIN_ORDER, abs=1e-9)
 
 
 def test_missing_file_fails(tmp_path):
