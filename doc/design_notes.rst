@@ -392,9 +392,8 @@ at mid codes, where the swept INL bows down by about 0.2 LSB. Bits taken at
 full scale cannot see a current that depends on how many units are on, which
 is the likely source. The inl row keeps 1.2 LSB of margin by either method.
 The sweeps configuration holds the difference to 0.15 LSB, a tenth of the
-limit, as the project's own row inl_superposition, which stands in
-signoff/pending. A model that also takes the bits at a low code could follow
-the bow.
+limit, as the project's own row inl_superposition. Section 5 finds the cause
+of the bow and the model that follows it.
 
 3.4 Balance bench
 -----------------
@@ -533,3 +532,157 @@ next savings must come from there: the code-8 train's operating point and the
 held points, which start cold because Newton misses them from the node
 voltages of any other state, and the model bench's corner sweep at ss_cold,
 where about one point in five falls back to gmin stepping.
+
+4. Trim bench
+=============
+
+The fs_trim and balance benches searched the full-scale trim on the same
+dies, and every fs_trim run repeated a search that the balance run of the
+same sample made again. One trim bench (swale/trim.py) now trims each die as
+production does and measures every row that needs a trimmed die. One ngspice
+process holds the operating points of the trims at 3.3 V and 27 C, a second
+one the shipped state at the corner, and each train runs in a process of its
+own with the default iteration limits, so itl2=15 never reaches a transient.
+The search itself stays in swale/fs_trim.py, which dac_fs, the model bench
+and the trim bench import.
+
+4.1 Shipped full scale
+----------------------
+
+The balance trim has its legs on P1 and N2 only, so a step moves the UP
+current at code 255 by 0.5 % and leaves DN alone. fs_trimmed read i_d with
+UP on at baltrim 8, which no shipped die has once its balance code moves. It
+now reads the shipped state, the mean of the UP and DN currents, each held
+alone, with both trims set (trim.fs_error_pct). The former figure is printed
+beside it on every sample (fs_up_baltrim8_error_pct).
+
+The search runs on the DN current, which the balance trim leaves alone. On
+the first two samples of each corner UP held alone read 0.16 % to 0.37 %
+above DN, although the held net at baltrim 8 was within 0.03 % of zero. With
+one side alone the input servo sets the N sources to the P side's common
+mode, so each of the two currents is close to its own P source, while the
+held net also carries the N pair's mismatch. A search that aimed DN at
+318.75 uA took one trim code more than the former search on three of the
+six samples. The shipped figure then read +0.65 % at tt sample 1 and +0.88 %
+at ff_hot sample 1, and the code-8 pulse figures moved by about a point with
+the code (dn8_abs_pct +5.50 % against +4.31 % at ff_hot sample 1). The
+search therefore aims the DN current at 2 x 318.75 uA x DN / (UP + DN),
+with UP and DN read once at the nominal codes, which is where the mean of
+the two is right. This costs one more operating point, and the search then
+lands on the former code on all six samples. The balance code still moves
+the shipped mean by 0.25 % a step after the search. On these six samples
+every balance code is 8, and the shipped figure lies 0.08 to 0.18 points
+below the former one, which is half of the difference between UP and DN
+(table below, trim bench at tt, ss_cold and ff_hot, two samples each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - fstrim, baltrim
+     - UP above DN
+     - Former figure
+     - Shipped figure
+   * - tt 1
+     - 10, 8
+     - 0.37 %
+     - -0.141 %
+     - -0.324 %
+   * - tt 2
+     - 8, 8
+     - 0.22 %
+     - +0.220 %
+     - +0.110 %
+   * - ss_cold 1 (and at 85 C)
+     - 13, 8
+     - 0.36 %
+     - -0.519 % (-0.199 %)
+     - -0.699 % (-0.383 %)
+   * - ss_cold 2 (and at 85 C)
+     - 11, 8
+     - 0.16 %
+     - +0.030 % (-0.022 %)
+     - -0.050 % (-0.127 %)
+   * - ff_hot 1
+     - 7, 8
+     - 0.37 %
+     - -0.101 %
+     - -0.286 %
+   * - ff_hot 2
+     - 5, 8
+     - 0.28 %
+     - +0.353 %
+     - +0.214 %
+
+The model follows the same procedure (swale/model.py, fit). Its pin table
+gains a row with DN alone at code 255, its full-scale trim uses the same aim,
+and its full scale is the mean of DN and of UP moved by the balance code.
+
+4.2 Same figures
+----------------
+
+The trim bench and the fs_trim and balance benches of commit 4d2951d were run
+on the first two samples of tt, ss_cold and ff_hot. Every figure of the trim
+bench that keeps its meaning equals the former one in all six printed
+digits: fstrim, baltrim, trim_slope_pct, net255_pct, net8_pct, up8_abs_pct,
+dn8_abs_pct, servo255_mv and servo8_mv, their values at 85 C in the ss_cold
+runs, and the former full-scale figure. dac_fs printed the same figures as
+before on the same samples and on the nominal die at each corner.
+
+The trains keep the deck of the former balance bench, with the bias outputs
+of the OTA and the CMFB amplifiers open. A first trim bench built every deck
+from the stage of the operating points, which loads those outputs (20.5 kohm
+and 82 kohm) and puts 1 pF on iref. Those elements carry no current that the
+pump sees, but at tt sample 2 dn8_abs_pct moved from -0.053 % to +0.046 %,
+up8_abs_pct from 1.744 % to 1.779 % and net8_pct from 1.005 % to 0.999 %,
+while the operating points and the code-255 train were the same to six
+digits. The single pulses at code 8 thus carry a numerical scatter of about
+0.1 points at reltol=1e-4 with the matrix order alone (note 3.9 saw 0.04
+points from the iteration limit), the same size as the 0.09 points by which
+pulse8_abs_dn misses (section 2).
+
+4.3 Runner
+----------
+
+A measure prints its own line, so the trains print each measured value again
+under a name of its own (net_pair as net, q_up as qup), and swale/ngspice.py
+now refuses a name printed twice in one run, with a test. Each op opens a new
+plot, and a print of a vector from an earlier plot gave only ngspice's
+warning that the vector is not available, which the runner let pass with the
+figure missing. The runner now fails on that warning.
+
+5. INL model
+============
+
+Bits taken at full scale read the swept INL low by up to 0.241 LSB (sample 3,
+code 95), and by more than 0.15 LSB on samples 1, 3 and 7. A second deck,
+benches/dac_inl_sweep_held.sp, sweeps the same codes on the same samples
+with the DAC output held 1.256 V below vdd (the tt drop of the P mirror input
+at code 255) and its current copied into the steer. There the DAC current
+adds up from its bits to within 4.4e-7 LSB on all ten samples, and its INL
+is 0.038 LSB to 0.151 LSB. The pump output that the copy gives matches the
+normal sweep to 25 ppm at every code, so the dies are the same and the DAC's
+output conductance is worth under 0.003 LSB. The bow therefore comes from the
+steer. Against code 255 its gain at code 8 runs from -0.65 % to +1.47 % over
+the samples, and at code 128 from -0.19 % to +0.11 %, as a threshold offset
+between P0 and P1 gives when their degeneration runs from 8 mV to 0.2 V.
+
+The model now multiplies the summed bit currents by a gain, a fourth-order
+polynomial in the logarithm of the summed current over its full-scale value,
+so the gain is 1 at code 255 (swale/model.py, gain_fit). dac_inl reads codes
+8, 32, 64, 128 and 192 in the same .dc table as the bit points and fits the
+bits and the gain together, because a bit read by clearing it from code 255
+carries the gain at its own level (bit 7 by about 0.24 LSB on sample 3). A
+gain fitted over bits taken as plain drops left 0.14 LSB or more on samples 1
+and 3. On the held run's pump record a cubic in the current itself, fitted
+to codes 32, 64, 128 and 192, left 0.087 LSB on sample 4, whose gain rises
+toward code 8 nearly as the inverse of the current. The logarithm, with code
+8 among the gain codes, leaves 0.010 LSB. swale/inl.py computes the sweep's
+model through the same functions from the sweep's own points. `make
+inl-sweep` then reads the model within 0.003 LSB to 0.013 LSB of the sweep on
+every sample, so inl_superposition is met. The dac_inl bench on samples 1
+and 2 gives 0.281 LSB and 0.111 LSB, equal to the sweep's model figures in
+six digits, where the bits alone gave 0.120 LSB and 0.101 LSB. Its table
+grows from nine to fourteen points. The model bench reads the same gain codes
+at the trim condition and at the corner, and its INL and its current error
+at every code go through the gain at the corner.

@@ -284,3 +284,79 @@ numbering above.
        takes about 3 minutes.
      - model (model_fs)
 
+
+5. Review of the trim bench and the INL model
+=============================================
+
+The plan merged the fs_trim and balance benches into one trim bench, under a
+lock whose three trim rows read trim figures, and repaired make's job count,
+the INL model and the crossings. The merge was reviewed by reading the
+requirements, the plan, the lock, the benches' code and the run records, in
+ordinary operation, at limits and errors, and against the CI budget. The
+table keeps the plan review's numbers of these findings (32 to 37).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Repair
+     - Covering run
+   * - 32
+     - The merge saves only the repeated full-scale search, about 13 to 15
+       of fs_trim's 21.7 CPU-minutes, so the run stays near 630
+       yardsticks, and the fractional-noise states and the phase-offset
+       mode will add 25 to 30 CPU-minutes.
+     - serious
+     - The saving is stated as measured, and the budget of 500 yardsticks
+       stays open, so that later work keeps room up to 550.
+     - the README's cost table, with the yardstick before and after the run
+   * - 33
+     - A die whose balance trim lands at 6 moves P1 and N2 by 1 %, but
+       fs_trimmed read i_d with UP on at baltrim 8, a state that no shipped
+       die has.
+     - serious
+     - fs_trimmed reads the shipped state, the mean of the UP and DN
+       currents each held alone with both trims set. The search runs on
+       the DN current, which the balance trim leaves alone, aimed where the
+       mean at the nominal codes is right (design notes 4.1). model_fs
+       compares the model with the same figure.
+     - trim (fs_trimmed, fs_trimmed_ss_hot), model (model_fs). The trim
+       bench prints the old figure beside the shipped one on every sample.
+   * - 34
+     - Search, held points and trains in one ngspice process would keep
+       itl2=15 in the trains, and trains that print the same names would
+       leave the runner with the last value.
+     - serious
+     - Every train runs in its own process with the default iteration
+       limits. Every name a process prints is its own, a measured value is
+       printed again only under another name, and swale/ngspice.py refuses
+       a name printed twice.
+     - tests/test_ngspice.py (a name printed twice, a measure printed
+       again), the trim bench against the former benches on two samples a
+       corner (design notes 4.2)
+   * - 35
+     - The INL bow of 0.2 LSB at mid codes is too large for the units'
+       output conductance, and the sweep's own superposition did not call
+       swale.model, so no model change could move inl_superposition.
+     - serious
+     - See design notes 5.
+     - make inl-sweep (inl_superposition), tests/test_model.py
+   * - 36
+     - dac_fs builds its deck from fs_trim's search and corner text, so
+       removing fs_trim.py would fail every dac_fs run and stop make before
+       the pump is signed off.
+     - moderate
+     - The search stays in swale/fs_trim.py, which dac_fs, the model bench
+       and the trim bench import. Only the trim bench's own output names
+       changed.
+     - dac_fs (fs_trimmed_dac, fs_trimmed_dac_nominal), unchanged in value
+       on two samples a corner
+   * - 37
+     - make crossings named fs_trim and balance, and signoff refuses a call
+       with an unknown bench, so none of its benches would run.
+     - moderate
+     - One call runs the trim bench with the others at all eight crossings.
+     - the crossing record in datasheet section 8
