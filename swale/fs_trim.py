@@ -40,9 +40,11 @@ ccm   vcmnode 0 208p
 """
 
 # The trim is linear in the code, so the code is estimated from the nominal
-# run and only that code and its two neighbours are simulated.  Each is an
-# operating point rather than a step of a transient, because vbn carries the
-# gate area of the whole array and takes microseconds to settle.
+# run, that code is simulated, and then the one neighbour that the current
+# rises or falls towards. The current rises with the code, so the other
+# neighbour can never be nearer the aim. Each is an operating point rather
+# than a step of a transient, because vbn carries the gate area of the whole
+# array and takes microseconds to settle.
 SEARCH = """\
 {short_gmin_steps}
 option temp={trim_temp}
@@ -64,11 +66,18 @@ end
 let miss = abs(ifs - $aim)
 let drop = v(vdd) - v(idac)
 set guess = "$&guess"
+set guess_ifs = "$&ifs"
 set best = {nominal}
 set best_miss = "$&miss"
 set best_ifs = "$&ifs"
 set best_drop = "$&drop"
-{candidates}
+let candidate = $guess
+{guess_run}
+let candidate = $guess + 1
+if $guess_ifs > $aim
+  let candidate = $guess - 1
+end
+{neighbour_run}
 let fstrim = $best
 let ifs_trim_ua = $best_ifs*1e6
 let idac_drop_trim_v = $best_drop
@@ -77,12 +86,12 @@ print fstrim ifs_trim_ua idac_drop_trim_v
 
 # The nominal code is already simulated, so a candidate equal to it is skipped.
 CANDIDATE = """\
-let candidate = $guess + {offset}
 set candidate = "$&candidate"
 if candidate <> {nominal}
   {bits}
   op
   let ifs = {current}
+  set guess_ifs = "$&ifs"
   let miss = abs(ifs - $aim)
   let drop = v(vdd) - v(idac)
   if miss < $best_miss
@@ -136,13 +145,13 @@ def search_text(current, aim=TARGET):
 
     current is the expression of the searched current and aim the value it should reach, which
     may use ifs, that current at the nominal code."""
-    candidates = [CANDIDATE.format(offset=offset, current=current, nominal=NOMINAL,
-                                   bits=hold_bits("$candidate", TRIM_VDD).replace("\n", "\n  "))
-                  for offset in (-1, 0, 1)]
+    candidate = CANDIDATE.format(current=current, nominal=NOMINAL,
+                                 bits=hold_bits("$candidate", TRIM_VDD).replace("\n", "\n  "))
     return SEARCH.format(short_gmin_steps=ngspice.SHORT_GMIN_STEPS, trim_temp=TRIM_TEMP, trim_vdd=TRIM_VDD,
                          nominal_bits=hold_bits(NOMINAL, TRIM_VDD), aim=aim,
                          first_ratio=FIRST_RATIO, step_ratio=STEP_RATIO, nominal=NOMINAL,
-                         current=current, low=CODES[1], high=CODES[-2], candidates="".join(candidates))
+                         current=current, low=CODES[1], high=CODES[-2], guess_run=candidate,
+                         neighbour_run=candidate)
 
 
 def corner_text(settings, current, temp=None, suffix=""):

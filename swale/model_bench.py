@@ -193,7 +193,7 @@ def main():
     try:
         transistors = trim.trim_die(settings)
         transistors |= trim.shipped(settings, transistors["fstrim"], transistors["baltrim"],
-                                    nominal_too=False, hot=False)
+                                    nominal_too=False, hot=False, down_at_trim=transistors["ifs_dn_trim_ua"])
         ngspice.run(deck(settings, rows, sweeps), folder, "sweep")
         at_trim = block_figures(read_sweep(folder / "trim.txt", rows))
         corner = block_figures(read_sweep(folder / sweeps[-1][2], rows))

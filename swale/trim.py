@@ -207,7 +207,7 @@ def trim_die(settings):
 # Shipped state at the corner
 # ==============================================================================
 
-SHIPPED = """
+SHIPPED_UP = """
 option temp={temp}
 {balance}
 alter vupin dc={vdd:g}
@@ -216,7 +216,9 @@ op
 let fs_up{suffix}_ua = {up}*1e6
 let idac_drop{suffix}_v = v(vdd) - v(idac)
 print fs_up{suffix}_ua idac_drop{suffix}_v
-alter vupin dc=0
+"""
+
+SHIPPED_DN = """alter vupin dc=0
 alter vdnin dc={vdd:g}
 op
 let fs_dn{suffix}_ua = {dn}*1e6
@@ -242,31 +244,38 @@ def temperatures(settings):
     return found
 
 
-def shipped_text(vdd, temp, baltrim, suffix, nominal_too):
-    text = SHIPPED.format(temp=temp, vdd=vdd, suffix=suffix, balance=balance_bits(baltrim, vdd),
-                          up=UP_CURRENT, dn=DN_CURRENT)
+def shipped_text(vdd, temp, baltrim, suffix, nominal_too, down_too=True):
+    text = SHIPPED_UP.format(temp=temp, vdd=vdd, suffix=suffix, balance=balance_bits(baltrim, vdd), up=UP_CURRENT)
+    if down_too:
+        text += SHIPPED_DN.format(vdd=vdd, suffix=suffix, dn=DN_CURRENT)
     if nominal_too:
         text += UP_NOMINAL.format(vdd=vdd, suffix=suffix, balance=balance_bits(NOMINAL_BALANCE, vdd), up=UP_CURRENT)
     return text
 
 
-def shipped(settings, fstrim, baltrim, nominal_too=True, hot=True):
+def shipped(settings, fstrim, baltrim, nominal_too=True, hot=True, down_at_trim=None):
     """Full-scale figures of the trimmed die at the corner, and with hot at 85 C at a cold corner.
 
     fs_error_pct is the shipped state: the mean of the UP and DN currents, each held alone, at code
-    255 with both trims set. With nominal_too, i_d with UP on at baltrim 8 is read as well."""
+    255 with both trims set. With nominal_too, i_d with UP on at baltrim 8 is read as well.
+    down_at_trim, the DN current in uA that the search left at 3.3 V and 27 C, stands in for the DN
+    point where the corner is that condition, because the balance trim leaves DN alone."""
     vdd = settings["vdd"]
     cases = temperatures(settings) if hot else temperatures(settings)[:1]
 
     # At baltrim 8 the shipped UP point is that state already
     nominal_run = nominal_too and baltrim != NOMINAL_BALANCE
-    control = ngspice.SHORT_GMIN_STEPS + "".join(shipped_text(vdd, temp, baltrim, suffix, nominal_run)
+    reused = {suffix for temp, suffix in cases
+              if down_at_trim is not None and (temp, vdd) == (TRIM_TEMP, TRIM_VDD)}
+    control = ngspice.SHORT_GMIN_STEPS + "".join(shipped_text(vdd, temp, baltrim, suffix, nominal_run,
+                                                              suffix not in reused)
                                                  for temp, suffix in cases)
     text = ops_deck(settings, "trimmed die at the corner", vdd, settings["temp"], fstrim, baltrim, vdd, 0, control)
     values = ngspice.run(text, settings["folder"], "shipped")
     figures = {}
     for _, suffix in cases:
-        up, down = values[f"fs_up{suffix}_ua"], values[f"fs_dn{suffix}_ua"]
+        up = values[f"fs_up{suffix}_ua"]
+        down = down_at_trim if suffix in reused else values[f"fs_dn{suffix}_ua"]
         mean = (up + down) / 2
         figures |= {f"fs{suffix}_ua": mean,
                     f"fs_error{suffix}_pct": 100 * (mean * 1e-6 / TARGET - 1),
@@ -359,7 +368,7 @@ def measure(settings):
     """Both trims as production sets them, then the shipped die and its trains at the corner."""
     figures = trim_die(settings)
     fstrim, baltrim = figures["fstrim"], figures["baltrim"]
-    figures |= shipped(settings, fstrim, baltrim)
+    figures |= shipped(settings, fstrim, baltrim, down_at_trim=figures["ifs_dn_trim_ua"])
     for temp, suffix in temperatures(settings):
         figures |= trains(settings, fstrim, baltrim, temp, suffix)
     return figures

@@ -72,6 +72,14 @@ def test_search_aims_at_a_value_of_the_nominal_current(tmp_path):
     assert values["ifs_nominal_ua"] == pytest.approx(318.75, rel=1e-6)
 
 
+@pytest.mark.parametrize("gain, code, points", [(1 / 1.03, 11, 3), (1.0, 8, 2), (1 / 1.007, 9, 2)])
+def test_search_simulates_the_guess_and_one_neighbour(tmp_path, gain, code, points):
+    deck = STAND_IN.format(gain=gain, bits=fs_trim.trim_bits(), control=fs_trim.search_text(CURRENT))
+    values = ngspice.run(deck, tmp_path, "counted")
+    assert values["fstrim"] == code
+    assert (tmp_path / "counted.log").read_text().count("Doing analysis at TEMP") == points
+
+
 def test_pins_start_at_the_nominal_code():
     levels = {line.split()[0]: float(line.split()[-1]) for line in fs_trim.trim_bits().splitlines() if line.startswith("vfsd")}
     assert levels == {"vfsd0": 0.0, "vfsd1": 0.0, "vfsd2": 0.0, "vfsd3": 3.3}

@@ -148,6 +148,20 @@ def test_a_cold_corner_reads_its_die_again_at_85_c(tmp_path):
     assert figures["fs_error_hot_pct"] != pytest.approx(figures["fs_error_pct"])
 
 
+def test_at_the_trim_condition_the_search_gives_the_down_current(tmp_path):
+    settings = settings_for(tmp_path, vdd=3.3, temp=27.0)
+    figures = trim.shipped(settings, 11, 6, down_at_trim=300.0)
+    assert figures["fs_dn_ua"] == 300.0
+    assert figures["fs_ua"] == pytest.approx((1e6 * up(255, 11, 6, 3.3, 27) + 300.0) / 2, rel=1e-6)
+    assert "fs_dn_ua" not in (tmp_path / "run" / "shipped.sp").read_text()
+
+
+def test_away_from_the_trim_condition_the_down_current_is_measured(tmp_path):
+    figures = trim.shipped(settings_for(tmp_path), 11, 6, down_at_trim=300.0)
+    assert figures["fs_dn_ua"] == pytest.approx(1e6 * down(255, 11, 3.0, -40), rel=1e-6)
+    assert figures["fs_dn_hot_ua"] == pytest.approx(1e6 * down(255, 11, 3.0, 85), rel=1e-6)
+
+
 def test_a_hot_corner_reads_one_temperature(tmp_path):
     figures = trim.shipped(settings_for(tmp_path, vdd=3.6, temp=85.0), 11, 6, nominal_too=False)
     assert "fs_hot_ua" not in figures and "fs_up_baltrim8_error_pct" not in figures
