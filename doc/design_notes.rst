@@ -558,7 +558,8 @@ beside it on every sample (fs_up_baltrim8_error_pct).
 
 The search runs on the DN current, which the balance trim leaves alone. On
 the first two samples of each corner UP held alone read 0.16 % to 0.37 %
-above DN, although the held net at baltrim 8 was within 0.03 % of zero. With
+above DN, although the held net at baltrim 8 was within 0.03 % of zero, and
+over all fifteen sign-off samples the two differ by -0.31 % to +0.37 %. With
 one side alone the input servo sets the N sources to the P side's common
 mode, so each of the two currents is close to its own P source, while the
 held net also carries the N pair's mismatch. A search that aimed DN at
@@ -650,6 +651,40 @@ now refuses a name printed twice in one run, with a test. Each op opens a new
 plot, and a print of a vector from an earlier plot gave only ngspice's
 warning that the vector is not available, which the runner let pass with the
 figure missing. The runner now fails on that warning.
+
+4.4 Cost
+--------
+
+The first clean-clone run with the trim bench (commit 219e184, empty HOME,
+nothing else on the 8-core host) took 28 min 10 s and 186.5 CPU-minutes of
+user time. The yardstick read 20.83 s before it and 20.20 s after it, so
+the run stood at 554 yardsticks. The trim bench took 97.0 CPU-minutes, where
+balance and fs_trim took 87.3 and 20.4 in the last run of the former benches,
+a saving of about 11. The model bench rose from 13.6 to 17.3 CPU-minutes,
+because it now sets both trims of its die and reads the shipped state, and
+its pin table holds the DN row and the gain codes. dac_inl rose from 5.4 to
+6.1 with its five gain codes.
+
+Two more changes keep every figure. The full-scale search simulates the code
+that it estimates from the nominal run and then only the neighbour that the
+current must move to. The current rises with the code, so the other
+neighbour can never be nearer the aim, and the search lands on the code of
+the former search of three candidates with one cold point fewer. This holds
+in the trim, model and dac_fs benches, and every dac_fs figure of the first
+two samples and the nominal die of each corner is the same as before in all
+six digits. At tt the corner is the trim condition, and the balance trim
+leaves DN alone, so the shipped DN current is the one that the search left,
+and a tt run solves one cold point fewer. On the first two samples of each
+corner every trim figure is the same as before, except fs_error_pct at tt,
+which moved by up to 0.00008 points with the six digits in which the search
+keeps the current.
+
+A pin table for the shipped state was also tried, stepping UP alone, DN
+alone and UP at baltrim 8 through one .dc sweep a temperature as the model
+bench does. It moved the figures by 0.00002 points at most, but each sweep
+still solved its first point by gmin stepping twice, and the shipped runs
+took longer than the cold points they replaced (81 s against about 60 s at
+ss_cold under the same load), so it was not kept.
 
 5. INL model
 ============

@@ -133,7 +133,7 @@ def ops_deck(settings, title, vdd, temp, fstrim, baltrim, up, down, control):
 # The balance trim leaves DN alone and moves UP, so the search runs on the DN
 # current. It aims DN where the mean of the UP and DN currents at the
 # nominal codes would be right, because the shipped figure is that mean and
-# UP held alone reads a few tenths of a percent above DN on most dies.
+# UP and DN held alone differ by a few tenths of a percent.
 UP_NOMINAL_TRIM = """
 {short_gmin_steps}
 alter vupin dc={vdd:g}

@@ -40,7 +40,7 @@ spur.
 ## Results
 
 The figures below come from one clean-clone run of `.ci/run` (commit
-94c92cb), which runs `signoff run` on signoff/swale_dac_array.toml and on
+0f05d55), which runs `signoff run` on signoff/swale_dac_array.toml and on
 signoff/swale_pump.toml. Every pump bench simulates the drawn DAC unit array
 from its extracted netlist (capacitance only) and the other blocks from their
 schematics. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and
@@ -48,14 +48,14 @@ ff_hot (ff, 3.6 V, 85 C), with fixed-seed mismatch samples where a row has
 them, and the worst value over corners and samples is given. model_fs
 compares the model (swale/model.py) with the transistors; the logic rows come
 from Icarus and from the stock OpenROAD flow. The drawn array was signed off
-(SIGNOFF PASS). The pump ended SIGNOFF OPEN: its one failing row,
-pulse8_abs_dn, stands in signoff/pending.
+(SIGNOFF PASS). The pump ended SIGNOFF OPEN: its two failing rows,
+pulse8_abs_dn and servo_margin_8_ss_hot, stand in signoff/pending.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| fs_trimmed, trimmed full scale against 318.75 uA | +-3 % | -0.52 % | ss_cold, 5 samples a corner | met |
+| fs_trimmed, full scale as shipped (both trims set, mean of UP and DN held alone) against 318.75 uA | +-3 % | -0.73 % | ss_cold sample 4, 5 samples a corner | met |
 | fs_trimmed_dac, DAC alone, drawn and extracted array | +-3 % | +0.49 % | ff_hot, 5 samples a corner | met |
-| inl, untrimmed endpoint INL, codes 8 to 255, from the bit currents through the model | 1.5 LSB | 0.16 LSB | tt, 10 samples | met |
+| inl, untrimmed endpoint INL, codes 8 to 255, from the bit currents and the mirror's gain through the model | 1.5 LSB | 0.28 LSB | tt sample 1, 10 samples | met |
 | balance_255, net charge per cycle at code 255 | 1 % | 0.16 % | tt, 5 samples a corner | met |
 | balance_8, net charge per cycle at code 8 | 3 % | 1.27 % | ss_cold, 5 samples a corner | met |
 | pulse_up_8 / pulse_dn_8, 5 ns pulse against the DC code-8 current | +-5 % | +2.77 % / +2.77 % | ff_hot | met |
@@ -63,7 +63,7 @@ pulse8_abs_dn, stands in signoff/pending.
 | ota_dc_gain | 60 dB | 69.6 dB | ss_cold | met |
 | noise, i_d at 1 MHz, code 255, both switches on (.noise estimate) | 15 pA/rtHz | 4.34 pA/rtHz | ff_hot | met |
 | power, whole circuit at code 255 | 11 mW | 8.95 mW | tt | met |
-| model_fs, model against transistors, trimmed full scale | +-2 % | +0.034 % | ss_cold | met |
+| model_fs, model against transistors, shipped full scale | +-2 % | -0.011 % | ff_hot | met |
 | transfer_typical, whole circuit, 8 UP pulses at code 128 | +-5 % | -1.33 % | tt | met |
 | gain_flatness, codes 32 to 255 | 3 % | 0.74 % | ff_hot | met |
 | ota_stability, cmfb_stability, servo_stability, replica_stability | 45 deg | 84.3, 62.1, 74.7, 78.9 deg | ff_hot | met |
@@ -80,25 +80,26 @@ in the table below.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| fs_trimmed_ss_hot | +-3 % | -0.26 % | ss, 3.0 V, 85 C, 5 samples (in the ss_cold runs) | met |
+| fs_trimmed_ss_hot | +-3 % | -0.68 % | ss, 3.0 V, 85 C, 5 samples (in the ss_cold runs) | met |
 | balance_255_ss_hot / balance_8_ss_hot | 1 % / 3 % | 0.22 % / 0.93 % | ss, 3.0 V, 85 C, 5 samples (in the ss_cold runs) | met |
 | pulse8_abs_up, code-8 pulse after trim against 10 uA x 5 ns | +-5 % | +4.80 % | ff_hot, 5 samples a corner | met |
 | pulse8_abs_dn | +-5 % | +5.09 % | ff_hot sample 4 | missed (pending) |
 | servo_margin_8, nctl against rep at code 8 | 100 mV | 75.0 mV | ss_cold, 5 samples a corner | met |
+| servo_margin_8_ss_hot, the same at ss, 3.0 V, 85 C | 100 mV | 122.3 mV | sample 1 of the ss_cold runs; all five over | missed (pending) |
 | windup_recovery_8, 20 us of UP at code 8, then DN | 30 us | 18.6 us | ff_hot | met |
 | rep_offset_255, REP against VCM in a 10 MHz train at code 255 | 10 mV | 0.18 mV | ss_cold | met |
 | replica_op_settled, node drift after each replica_loop operating point | 100 uV | 0.003 uV | ff_hot | met |
 | startup_mismatch, start-up of two mismatch samples a corner | 20 us | 1.61 us | ss_cold sample 2 | met |
 | fs_trimmed_dac_nominal, DAC alone, nominal die (array configuration) | +-3 % | -0.32 % | tt | met |
 
-The full code sweep of the DAC (`make inl-sweep`, outside CI) checks the inl
-row's superposition on the same ten samples. Its rows are in
-sweeps/swale_pump_sweeps.toml.
+The full code sweep of the DAC (`make inl-sweep`, outside CI, on the sources
+of commit a85d02c) checks the inl row's model on the same ten samples. Its
+rows are in sweeps/swale_pump_sweeps.toml.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | inl_sweep, untrimmed endpoint INL from the sweep of every code | 1.5 LSB | 0.28 LSB | tt sample 1 of 10 | met |
-| inl_superposition, largest difference between the swept INL and superposition | 0.15 LSB | 0.24 LSB | tt sample 3, code 95; 3 of 10 samples over | missed (pending) |
+| inl_superposition, largest difference between the swept INL and the model's | 0.15 LSB | 0.013 LSB | tt sample 2, code 126 | met |
 
 Four planted faults are caught in that run: the swapped steering gates by
 pulse_up_8, a switch gate of one bit-5 unit drawn onto the b6 line by LVS of
@@ -107,7 +108,12 @@ the array, the base leg of the full-scale trim drawn 36 um wide in place of
 error near -20 %), and the logic's clamp at 7 by logic_bench.
 
 pulse8_abs_dn misses by 0.09 points in one ff_hot sample after four recorded
-attempts (design notes 2).
+attempts (design notes 2), about the numerical scatter of the code-8 pulse
+charges at reltol=1e-4 (design notes 4.2). servo_margin_8_ss_hot was added
+after the crossing run found the servo at 122 mV at ss, 3.0 V, 85 C, and has
+not been worked on yet (datasheet section 8). The crossing run also left the
+replica loop and the start-up transient without a figure at the sf and fs
+cold crossings, which signoff/pending lists.
 
 ## Set-up and use
 
@@ -122,7 +128,7 @@ is signed off; `SIGNOFF OPEN` means that every failing item stands in
 | `make setup run` | installs the Python packages, draws the DAC unit array and simulates the whole circuit at typical (the loop_gain bench at tt) |
 | `make setup test` | installs the Python packages, runs the pytest tests, draws the array, then `signoff run` on signoff/swale_dac_array.toml and signoff/swale_pump.toml |
 | `make layout` | draws the DAC unit array into build/layout/swale_dac_array.gds with KLayout |
-| `make crossings` | runs the trim bench and each block's shortest bench at the crossing corners outside CI (datasheet section 8); CROSSINGS_TIME |
+| `make crossings` | runs the trim bench and each block's shortest bench at the crossing corners outside CI (datasheet section 8), the nominal die and two samples each; 208 runs, 330 CPU-minutes, 67 minutes with 5 jobs on 8 cores |
 | `make inl-sweep` | sweeps every code of the DAC on the ten inl samples outside CI, prints the swept INL against the model for each sample and redraws the INL plot, also when a row misses; 5 to 7 CPU-minutes a sample, about 20 minutes with 3 jobs |
 | `make plots` | redraws the datasheet plots (loop_gain at tt, the layout, and the model's plots from five samples at ff_hot) |
 
