@@ -686,6 +686,16 @@ still solved its first point by gmin stepping twice, and the shipped runs
 took longer than the cold points they replaced (81 s against about 60 s at
 ss_cold under the same load), so it was not kept.
 
+Commit 0f05d55, with both savings, was run twice from a clean clone. Both
+runs gave the same figures, but the host's speed moved by up to a third
+between the five yardstick runs after each, and benches that did not change
+took 20 % to 200 % longer than in the run of 219e184 (replica_loop 11.6
+CPU-minutes against 3.7 in the first, startup 10.3 against 7.4 in the
+second). The runs read 230.7 and 209.7 CPU-minutes, 809 and 679 yardsticks
+(README). On the figures of the calm run of 219e184, the saved operating
+points come to about 5 CPU-minutes, which would put it near 540, still over
+the target of 500.
+
 5. INL model
 ============
 

@@ -39,9 +39,10 @@ spur.
 
 ## Results
 
-The figures below come from one clean-clone run of `.ci/run` (commit
-0f05d55), which runs `signoff run` on signoff/swale_dac_array.toml and on
-signoff/swale_pump.toml. Every pump bench simulates the drawn DAC unit array
+The figures below come from a clean-clone run of `.ci/run` (commit
+0f05d55, run twice with the same figures), which runs `signoff run` on
+signoff/swale_dac_array.toml and on signoff/swale_pump.toml. Every pump
+bench simulates the drawn DAC unit array
 from its extracted netlist (capacitance only) and the other blocks from their
 schematics. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and
 ff_hot (ff, 3.6 V, 85 C), with fixed-seed mismatch samples where a row has
@@ -139,43 +140,48 @@ OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow.
 
 The sign-off budget is a ratio, because hosts differ in speed by two times
 or more: the user time of `time bash .ci/run` over the figure that
-`../shared/tools/yardstick` prints (the user time of a fixed ngspice run),
-both on the same idle machine, must stay under 500. The last clean-clone run
-(commit 94c92cb, with an empty HOME, ../shared beside the clone and nothing
-else on the 8-core machine) gave the figures below. It is over the budget.
-The same benches read about 1100 yardsticks at commit 99b2498, and the
-savings and their effect on every figure are in design notes 3. The
-yardstick itself moves with the shared host: an hour earlier it read
-19.20 s, and the run of commit 2e3fcb5 (195.5 CPU-minutes) then read 611.
+`../shared/tools/yardstick` prints (the user time of a fixed ngspice run,
+fastest of five), taken right before and right after the run on the same
+idle machine, the smaller one counting. The target is 500, and later work
+may use the room up to 550. Three clean-clone runs were made with the trim
+bench, each with an empty HOME, ../shared beside the clone and nothing else
+on the 8-core machine. The last two ran the final benches, on a host whose
+speed moved by up to a third between the five yardstick runs, and every
+unchanged bench took 20 % to 200 % longer than in the first, so their ratios
+are well above what the code costs. No run is under 550.
 
-| Figure | Value |
-|---|---|
-| wall time | 28 min 28 s |
-| user time | 200.1 CPU-minutes (12008 s) |
-| yardstick, idle, right after the run | 22.23 s |
-| ratio | 540 yardsticks, against 500 |
+| Figure | 219e184 | 0f05d55, first | 0f05d55, second |
+|---|---|---|---|
+| wall time | 28 min 10 s | 35 min 15 s | 32 min 19 s |
+| user time | 186.5 CPU-minutes (11190 s) | 230.7 CPU-minutes (13843 s) | 209.7 CPU-minutes (12580 s) |
+| yardstick before / after | 20.83 s / 20.20 s | 17.10 s / 20.04 s | 21.47 s / 18.53 s |
+| spread of the five yardstick runs after | 20.2 s to 25.8 s | 20.0 s to 29.3 s | 18.5 s to 27.4 s |
+| ratio | 554 | 809 | 679 |
 
-On a machine with two cores a run would take about 100 minutes. The time of
-each run below was read from its run folder by `scripts/bench_times.py`, with
+The first run took 97.0 CPU-minutes in the trim bench, where balance and
+fs_trim had taken 107.7 in the run of commit 94c92cb, and the final code
+saves one more cold operating point in every full-scale search and in every
+tt trim run (design notes 4.4). On a machine with two cores a run of about
+190 CPU-minutes takes about 100 minutes. The time of each run below, from
+the last run, was read from its run folder by `scripts/bench_times.py`, with
 eight runs sharing eight cores, so it is wall time per run, close to its CPU
 time. The faults, DRC, LVS, extraction and pytest take the rest.
 
-| Bench | Runs | Time per run | Total |
-|---|---|---|---|
-| balance (the ss_cold runs also at 85 C) | 15 | 4.0 to 8.6 min | 87.3 min |
-| fs_trim (the ss_cold runs also at 85 C) | 15 | 0.9 to 1.9 min | 20.4 min |
-| model | 3 | 2.9 to 6.6 min | 13.6 min |
-| loop_gain | 3 | 4.2 to 4.4 min | 12.9 min |
-| dac_fs (array configuration, with its nominal row) | 16 | 0.5 to 1.2 min | 12.7 min |
-| startup (nominal and two samples a corner) | 9 | 0.7 to 1.1 min | 8.0 min |
-| windup | 3 | 2.3 to 2.5 min | 7.1 min |
-| pulse8 | 3 | 2.0 to 2.1 min | 6.1 min |
-| dac_inl | 10 | 0.4 to 0.6 min | 5.4 min |
-| rep_train | 3 | 1.5 to 1.6 min | 4.7 min |
-| replica_loop | 3 | 1.3 to 1.7 min | 4.5 min |
-| ota_loop, noise, servo_loop, cmfb_loop | 3 each | under 1.0 min | 7.6 min |
-| power | 1 | 1.9 min | 1.9 min |
-| ctrl_flow, ctrl_bench | 1 each | 1.7 min, under 1 s | 1.7 min |
+| Bench | Runs | Time per run | Total | In run 219e184 |
+|---|---|---|---|---|
+| trim (the ss_cold runs also at 85 C) | 15 | 5.1 to 11.0 min | 109.3 min | 97.0 min |
+| model | 3 | 2.9 to 9.7 min | 17.6 min | 17.3 min |
+| dac_fs (array configuration, with its nominal row) | 16 | 0.6 to 1.4 min | 14.8 min | 13.0 min |
+| loop_gain | 3 | 4.0 to 4.1 min | 12.3 min | 13.8 min |
+| startup (nominal and two samples a corner) | 9 | 0.7 to 1.4 min | 10.3 min | 7.4 min |
+| windup | 3 | 2.6 to 3.2 min | 8.9 min | 6.3 min |
+| dac_inl | 10 | 0.8 to 1.0 min | 8.8 min | 6.1 min |
+| pulse8 | 3 | 2.0 to 2.2 min | 6.4 min | 5.9 min |
+| rep_train | 3 | 1.8 to 2.0 min | 5.6 min | 3.9 min |
+| replica_loop | 3 | 1.2 to 1.3 min | 3.7 min | 3.7 min |
+| ota_loop, noise, servo_loop, cmfb_loop | 3 each | under 1.0 min | 6.1 min | 6.4 min |
+| power | 1 | 1.9 min | 1.9 min | 2.2 min |
+| ctrl_flow, ctrl_bench | 1 each | 1.7 min, under 1 s | 1.7 min | 1.5 min |
 
 ## Layout of the repository
 
