@@ -9,8 +9,10 @@ ota_loop: OTA differential loop gain in its integrator, pump stage on the inputs
 .include ../circuits/swale_dac.spice
 
 * The DAC array's operating point takes minutes at ss_cold with the default
-* solver and seconds with KLU.
-.options klu
+* solver and seconds with KLU. itl2=15 ends a gmin step after 15 Newton
+* steps in place of 50, which about halves the operating point and leaves
+* gain and phase the same.
+.options klu itl2=15
 .param code=255 fstrim=8 baltrim=8
 .include pins.inc
 

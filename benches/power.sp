@@ -6,7 +6,9 @@ power: supply power of the whole circuit at code 255
 .include ../circuits/swale_pump.spice
 .include ../circuits/swale_dac.spice
 
-.options klu
+* itl2=15 ends a gmin step of the cold operating point after 15 Newton
+* steps in place of 50. The supply power moves by under 0.1 uW.
+.options klu itl2=15
 .param code=255 fstrim=8 baltrim=8
 .include pins.inc
 .include whole.inc

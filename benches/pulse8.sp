@@ -5,7 +5,9 @@ pulse8: single 5 ns UP and DN pulses at code 8
 
 .include ../circuits/swale_dac.spice
 
-.options klu
+* itl2=15 ends a gmin step of the cold operating point after 15 Newton
+* steps in place of 50. The pulse figures move by up to 0.03 points.
+.options klu itl2=15
 .param code=8 fstrim=8 baltrim=8
 .include pins.inc
 .include pump_core.inc

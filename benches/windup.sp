@@ -6,7 +6,9 @@ windup: recovery after 20 us of UP at codes 8 and 255
 .include ../circuits/swale_pump.spice
 .include ../circuits/swale_dac.spice
 
-.options klu
+* itl2=15 ends a gmin step of the cold operating point after 15 Newton
+* steps in place of 50. The recovery times stay the same to 10 ps.
+.options klu itl2=15
 .param code=255 fstrim=8 baltrim=8
 .include pins.inc
 .include whole.inc

@@ -731,3 +731,112 @@ six digits, where the bits alone gave 0.120 LSB and 0.101 LSB. Its table
 grows from nine to fourteen points. The model bench reads the same gain codes
 at the trim condition and at the corner, and its INL and its current error
 at every code go through the gain at the corner.
+
+6. Cost of sign-off at 500 yardsticks
+=====================================
+
+The clean-clone run of commit 8f8bac6 took 27 min 43 s and 178.3
+CPU-minutes, and the yardstick read 21.33 s before it and 24.33 s after it,
+502 yardsticks. The savings below were each measured by running the old and
+the new deck side by side on the same dies and the same host, so that both
+shared one load. Times are CPU-seconds a run on a host whose yardstick read
+12.2 s.
+
+6.1 Short gmin steps in the transients
+--------------------------------------
+
+Every cold operating point of the decks below now ends a gmin step after 15
+Newton steps (itl2=15), as the decks of operating points do (note 3.9). On
+the nominal die at tt, ss_cold and ff_hot the figures moved as the table
+gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Seconds before
+     - Seconds after
+     - Largest move of a figure
+     - A tenth of the margin
+   * - windup
+     - 95, 110, 96
+     - 80, 80, 80
+     - none in the printed digits
+     - 1.14 us
+   * - pulse8
+     - 82, 78, 83
+     - 71, 71, 72
+     - +0.030 points of dn_error_pct at tt
+     - 0.22 points
+   * - rep_train
+     - 61, 66, 62
+     - 56, 60, 57
+     - +0.5 uV at ss_cold
+     - 0.98 mV
+   * - power
+     - 94, 102, 96
+     - 89, 87, 86
+     - +0.05 uW at ss_cold
+     - 0.09 mW
+   * - ota_loop
+     - 46, 41, 39
+     - 28, 25, 20
+     - 0.0001 dB of DC gain at ff_hot
+     - 0.32 dB
+   * - servo_loop
+     - 28, 33, 28
+     - 18, 26, 18
+     - none in the printed digits
+     - 3.0 degrees
+
+startup was left alone, because its supply ramps from zero and its operating
+point is trivial (42 s before and after). The code-255 train of the trim
+bench now sets itl2=15 too. On the first two samples of each corner it took
+23 s to 28 s against 29 s to 33 s, and net, nctl and rep stayed the same in
+all ten printed digits. The code-8 train keeps the default. With itl2=15 it
+saved 8 s to 14 s a run, but the single DN pulse of tt sample 1 moved from
+-50.9358 fC to -50.8893 fC, 0.09 points of dn8_abs_pct, and that of ss_cold
+sample 2 by 0.04 points, while pulse8_abs_dn is still missed by 0.09 points.
+
+6.2 Full-scale search of the array at typical
+---------------------------------------------
+
+At tt the corner of dac_fs is the condition of its search, with the same
+idac level, so its untrimmed and trimmed points are the nominal and chosen
+points of the search. They are no longer solved again. Seven runs a sign-off
+save two cold points each (the five samples, the nominal row and its trim
+fault), 11 s to 14 s a run against 19 s to 25 s. On the nominal die and the
+first two samples error_pct moved by up to 0.00008 points, because the search
+keeps the current in six digits, against a tenth of the margin of 0.26
+points.
+
+6.3 Steering fault
+------------------
+
+The swapped steering gates were caught by pulse8, whose faulted runs took
+about 7 CPU-minutes at the three corners. They are now caught by
+rep_offset_255, whose bench is shorter. In a train of 5 ns pulses REP then
+takes P1's current for 5 ns a cycle in place of 95 ns, and its mean leaves
+VCM by 36.8 mV, 31.7 mV and 42.1 mV at tt, ss_cold and ff_hot, against 10 mV.
+
+6.4 Tried and not kept
+----------------------
+
+- On the trim deck of tt sample 1 (48 s), gminfactor 3, 30 and 100, itl1=30
+  and noopiter took 60 s, 46 s, 53 s, 49 s and 53 s, every current the same
+  within 5e-10 of itself. None is a saving beyond the host's spread.
+- A largest step of 250 ns or 500 ns in startup (100 ns now) and of 500 ns or
+  1 us in windup (200 ns now) saved 0 s to 14 s a run, in a batch that was
+  not run beside the present decks, because the local error sets the step
+  after the edges. settle_us moved by up to 0.5 ns and recovery8_us by up to
+  0.3 ns.
+- The model bench's pin table falls back to gmin stepping wherever a code
+  bit turns on. At ss_cold, 14 points of the sweep at the trim condition and
+  3 of the one at -40 C fell back, besides the cold first point of each.
+  Ramping every pin through eight steps of the sweep cut the first to 5, but
+  tt then fell back at 6 points against 3 and ff_hot at 12 against 6, and the
+  three corners together took longer. Ramping the code pins alone kept tt
+  and ff_hot at 3 and 6 and cut ss_cold from 17 to 6, about 2 CPU-minutes,
+  but the eight times as many points cost about 15 s a sweep at the other
+  corners, and dac_inl, which never falls back at tt, would pay the same.
+  The free points moved by under 2.2e-7 of their currents. It was not kept.

@@ -82,8 +82,16 @@ def deck(settings, control):
     ])
 
 
+def at_trim_condition(settings):
+    """True where the corner's supply, temperature and idac level are those of the search."""
+    return (settings["temp"], settings["vdd"], settings["drops"][1]) == (
+        fs_trim.TRIM_TEMP, fs_trim.TRIM_VDD, settings["drops"][0])
+
+
 def control_text(settings):
     """The trim search at 3.3 V and 27 C, then the corner with idac at the corner's level."""
+    if at_trim_condition(settings):
+        return fs_trim.search_text(CURRENT)
     return "\n".join([
         fs_trim.search_text(CURRENT),
         f"alter vlevel dc={settings['drops'][1]}",
@@ -96,9 +104,16 @@ def control_text(settings):
 # ==============================================================================
 
 def trim_and_measure(settings):
-    """Search and corner in one process, so that the sample is kept."""
+    """Search and corner in one process, so that the sample is kept.
+
+    Where the corner is the condition of the search (tt), its untrimmed and trimmed points are
+    the nominal and chosen points of the search, which are not solved again."""
     values = ngspice.run(deck(settings, control_text(settings)), settings["folder"], "dac_fs")
     values["fstrim"] = fs_trim.check_code(values["fstrim"])
+    if at_trim_condition(settings):
+        values |= {"ifs_untrimmed_ua": values["ifs_nominal_ua"], "ifs_ua": values["ifs_trim_ua"],
+                   "error_pct": 100 * (values["ifs_trim_ua"] * 1e-6 / fs_trim.TARGET - 1),
+                   "idac_drop_v": values["idac_drop_trim_v"]}
     return values
 
 

@@ -21,8 +21,9 @@ FALLBACK = "transient op started"
 # has not converged after 15 Newton iterations is ended and a smaller one
 # taken, in place of ngspice's 50, and the cold operating points of the pump
 # then take about 40 % fewer iterations and land on the same node voltages
-# (10 and 20 are slower). The transients keep the default, because their
-# starting points moved within tolerance and a code-8 pulse charge with them.
+# (10 and 20 are slower). Transients whose figures stay the same use it too.
+# The code-8 train of the trim bench keeps the default, because its starting
+# point moved within tolerance and its single pulses with it.
 SHORT_GMIN_STEPS = "option itl2=15"
 IC = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$")
 

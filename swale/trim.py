@@ -12,7 +12,8 @@ codes 255 and 8.
 
 The operating points of the search, the held points and the shipped state
 run in decks of their own with short gmin steps. Every train runs in its own
-ngspice process with the default iteration limits."""
+ngspice process, the code-255 train with short gmin steps and the code-8
+train with the default iteration limits."""
 
 import os
 import sys
@@ -295,7 +296,9 @@ def shipped(settings, fstrim, baltrim, nominal_too=True, hot=True, down_at_trim=
 # pulse. The net charge of the first pair at code 255 is within 0.001 % of a
 # pulse of that of the third, so the code-255 train stops after one pair. At
 # code 8 the single pulses follow three pairs, because their charge moves by
-# up to 0.09 % with the number of pairs before them.
+# up to 0.09 % with the number of pairs before them. Short gmin steps leave
+# the code-255 train the same to ten digits, but move the single pulses at
+# code 8 by up to 0.09 points, so the code-8 train keeps the default.
 PAIRS_255 = [20]
 PAIRS_8   = [20, 120, 220]
 SINGLE_UP, SINGLE_DOWN = 400, 500
@@ -339,6 +342,8 @@ def train(settings, code, fstrim, baltrim, temp):
     stop = SINGLE_DOWN + 100 if single else pairs[-1] + 100
     singles = SINGLE.format(up=SINGLE_UP - 5, down=SINGLE_DOWN - 5, stop=SINGLE_DOWN + 95) if single else ""
     control = TRAIN.format(stop=stop, start=pairs[-1] - 5, end=pairs[-1] + 95, single=singles, current=UP_CURRENT)
+    if not single:
+        control = ngspice.SHORT_GMIN_STEPS + "\n" + control
     name = f"train{code}" if temp == settings["temp"] else f"train{code}_hot"
     text = TRAIN_DECK.format(title=f"pulse train at code {code}", header=settings["header"],
                              netlist=settings["netlist"], root=settings["root"], temp=temp, vdd=vdd,

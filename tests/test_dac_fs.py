@@ -55,6 +55,20 @@ def test_trim_then_corner(tmp_path, gain, code):
     assert values["error_pct"] == pytest.approx(100 * (trimmed / 318.75 - 1), abs=1e-3)
 
 
+@pytest.mark.parametrize("gain, code", [(1 / 1.03, 11), (1 / 0.98, 6)])
+def test_corner_at_trim_condition_reuses_the_search(tmp_path, gain, code):
+    settings = settings_for(tmp_path, gain, vdd=3.3, temp=27.0) | {"drops": (1.25, 1.25)}
+    values = dac_fs.trim_and_measure(settings)
+    deck = (tmp_path / "run" / "dac_fs.sp").read_text()
+    assert deck.count("\nop\n") + deck.count("  op\n") == 3
+    assert values["fstrim"] == code
+    trimmed = 318.75 * gain * (0.92 + 0.01 * code)
+    assert values["ifs_untrimmed_ua"] == pytest.approx(318.75 * gain, rel=1e-5)
+    assert values["ifs_ua"] == pytest.approx(trimmed, rel=1e-5)
+    assert values["error_pct"] == pytest.approx(100 * (trimmed / 318.75 - 1), abs=1e-3)
+    assert values["idac_drop_v"] == pytest.approx(1.25, rel=1e-9)
+
+
 def test_output_is_held_below_vdd(tmp_path):
     values = dac_fs.trim_and_measure(settings_for(tmp_path, 1.0))
     assert values["idac_drop_trim_v"] == pytest.approx(DROPS[0], rel=1e-9)

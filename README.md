@@ -103,7 +103,7 @@ rows are in sweeps/swale_pump_sweeps.toml.
 | inl_superposition, largest difference between the swept INL and the model's | 0.15 LSB | 0.013 LSB | tt sample 2, code 126 | met |
 
 Four planted faults are caught in that run: the swapped steering gates by
-pulse_up_8, a switch gate of one bit-5 unit drawn onto the b6 line by LVS of
+rep_offset_255 (REP 32 mV to 42 mV from VCM), a switch gate of one bit-5 unit drawn onto the b6 line by LVS of
 the array, the base leg of the full-scale trim drawn 36 um wide in place of
 46 um by fs_trimmed_dac_nominal (the model then reads fstrim 15 and an untrimmed
 error near -20 %), and the logic's clamp at 7 by logic_bench.
