@@ -12,7 +12,9 @@ loop_gain: signed output step after 8 UP pulses, codes 32 to 255
 * itl2 also bounds each gmin step of the cold operating points. At 15 in place
 * of 50 it about halves their Newton steps, and every node voltage stays the
 * same to the digits that wrnodev writes (10 and 20 are both slower).
-.options klu reltol=1e-3 itl2=15
+* Trapezoidal integration saves about a fifth of the run against gear and
+* moves gain_flatness by up to 0.13 points (ff_hot).
+.options klu reltol=1e-3 itl2=15 method=trap
 .param code=32 fstrim=8 baltrim=8
 .include pins.inc
 .include whole.inc

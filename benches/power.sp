@@ -6,9 +6,11 @@ power: supply power of the whole circuit at code 255
 .include ../circuits/swale_pump.spice
 .include ../circuits/swale_dac.spice
 
-* itl2=15 ends a gmin step of the cold operating point after 15 Newton
-* steps in place of 50. The supply power moves by under 0.1 uW.
-.options klu itl2=15
+* reltol is relaxed from the project's 1e-4 to 1e-3 for this deck alone. It
+* saves about a third of the run and moves the supply power by 0.5 uW.
+* itl2=15 ends a gmin step of the cold operating point after 15 Newton steps
+* in place of 50, and moves it by under 0.1 uW.
+.options klu itl2=15 reltol=1e-3
 .param code=255 fstrim=8 baltrim=8
 .include pins.inc
 .include whole.inc

@@ -5,9 +5,11 @@ rep_train: replica node during a 10 MHz train of equal pulses at code 255
 
 .include ../circuits/swale_dac.spice
 
-* itl2=15 ends a gmin step of the cold operating point after 15 Newton
-* steps in place of 50. The REP offset moves by under 1 uV.
-.options klu itl2=15
+* reltol is relaxed from the project's 1e-4 to 1e-3 for this deck alone. It
+* saves about a third of the run and moves the REP offset by under 10 uV.
+* itl2=15 ends a gmin step of the cold operating point after 15 Newton steps
+* in place of 50, and moves it by under 1 uV.
+.options klu itl2=15 reltol=1e-3
 .param code=255 fstrim=8 baltrim=8
 .include pins.inc
 .include pump_core.inc

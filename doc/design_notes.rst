@@ -798,7 +798,62 @@ saved 8 s to 14 s a run, but the single DN pulse of tt sample 1 moved from
 -50.9358 fC to -50.8893 fC, 0.09 points of dn8_abs_pct, and that of ss_cold
 sample 2 by 0.04 points, while pulse8_abs_dn is still missed by 0.09 points.
 
-6.2 Full-scale search of the array at typical
+6.2 Looser tolerance where the margin allows
+--------------------------------------------
+
+loop_gain already runs at reltol=1e-3 (note 3.6). windup, rep_train and
+power now do too, and loop_gain integrates with the trapezoidal rule. Run
+beside the decks of note 6.1 on the nominal die, the figures moved as the
+table gives (tt, ss_cold and ff_hot, and power at tt alone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Seconds before
+     - Seconds after
+     - Largest move of a figure
+     - A tenth of the margin
+   * - windup, reltol=1e-3
+     - 68, 73, 71
+     - 50, 52, 51
+     - 0.03 ns of recovery8_us, 0.9 ns of recovery255_us (ff_hot)
+     - 1.14 us
+   * - rep_train, reltol=1e-3
+     - 47, 48, 48
+     - 34, 32, 32
+     - -6 uV (ff_hot)
+     - 0.98 mV
+   * - power, reltol=1e-3
+     - 71
+     - 45
+     - -0.5 uW
+     - 0.09 mW
+   * - loop_gain, method=trap
+     - 162, 170, 156
+     - 134, 138, 125
+     - -0.126 points of gain_flatness (ff_hot), +0.014 points of transfer_typical
+     - 0.23 points, 0.37 points
+
+gain_flatness read 0.113 %, 0.573 % and 0.745 % before and 0.100 %, 0.559 %
+and 0.619 % after, so the integration method alone is worth about 0.1 points
+of it. Two decks were tried at reltol=1e-3 and left at 1e-4. pulse8 moved by
++2.05 points at ff_hot (up_error_pct from 2.77 % to 4.83 %) and by -1.12
+points at ss_cold, against a tenth of its margin of 0.22 points. startup
+stopped at ss_cold with a time step too small at node code0 during the
+supply ramp, where it had saved 45 % at tt and ff_hot.
+
+6.3 Trains of the trim bench
+----------------------------
+
+The train deck keeps only the four vectors that its measures read (.save),
+which saved about 5 % of the code-8 train on tt sample 1 with every printed
+value the same in ten digits. The code-8 train at 85 C of the ss_cold runs
+stops after its three pairs, at 320 ns in place of 600 ns, because no row and
+no table reads its single pulses. Its net charge and servo margin come from
+the same time points as before.
+
+6.4 Full-scale search of the array at typical
 ---------------------------------------------
 
 At tt the corner of dac_fs is the condition of its search, with the same
@@ -810,16 +865,34 @@ first two samples error_pct moved by up to 0.00008 points, because the search
 keeps the current in six digits, against a tenth of the margin of 0.26
 points.
 
-6.3 Steering fault
+6.5 Pin table in eighths
+------------------------
+
+The model bench's pin table fell back to gmin stepping wherever a code bit
+turned on, at 14 points of the sweep at the trim condition and 3 of the one
+at -40 C at ss_cold, besides the cold first point of each, about 13 s each.
+The model bench now sweeps in eighths of a point. The code pins ramp from
+hold to change, and the other pins switch on the last eighth, because UP, DN
+and both trims fall back wherever they are ramped (ramping every pin made tt
+fall back at 6 points against 3 and ff_hot at 12 against 6). Beside the
+sweeps of the CI run of commit 6e68317, on the same host, they took 61 s
+against 49 s at tt, 131 s against 250 s at ss_cold and 129 s against 120 s at
+ff_hot, and fell back at 4, 8 and 8 points against 4, 19 and 8. Every printed
+fs_error_pct moved by under 4e-7 points, inl_lsb by under 1e-6 LSB and
+balance_residual_pct by 4e-8 points, and the other figures in their sixth
+digit at most. dac_inl, which never falls back at tt, keeps whole points.
+
+6.6 Steering fault
 ------------------
 
 The swapped steering gates were caught by pulse8, whose faulted runs took
 about 7 CPU-minutes at the three corners. They are now caught by
 rep_offset_255, whose bench is shorter. In a train of 5 ns pulses REP then
 takes P1's current for 5 ns a cycle in place of 95 ns, and its mean leaves
-VCM by 36.8 mV, 31.7 mV and 42.1 mV at tt, ss_cold and ff_hot, against 10 mV.
+VCM by 37.0 mV, 31.9 mV and 42.3 mV at tt, ss_cold and ff_hot, against 10 mV
+(36.8 mV, 31.7 mV and 42.1 mV before the deck's tolerance was relaxed).
 
-6.4 Tried and not kept
+6.7 Tried and not kept
 ----------------------
 
 - On the trim deck of tt sample 1 (48 s), gminfactor 3, 30 and 100, itl1=30
@@ -830,13 +903,3 @@ VCM by 36.8 mV, 31.7 mV and 42.1 mV at tt, ss_cold and ff_hot, against 10 mV.
   not run beside the present decks, because the local error sets the step
   after the edges. settle_us moved by up to 0.5 ns and recovery8_us by up to
   0.3 ns.
-- The model bench's pin table falls back to gmin stepping wherever a code
-  bit turns on. At ss_cold, 14 points of the sweep at the trim condition and
-  3 of the one at -40 C fell back, besides the cold first point of each.
-  Ramping every pin through eight steps of the sweep cut the first to 5, but
-  tt then fell back at 6 points against 3 and ff_hot at 12 against 6, and the
-  three corners together took longer. Ramping the code pins alone kept tt
-  and ff_hot at 3 and 6 and cut ss_cold from 17 to 6, about 2 CPU-minutes,
-  but the eight times as many points cost about 15 s a sweep at the other
-  corners, and dac_inl, which never falls back at tt, would pay the same.
-  The free points moved by under 2.2e-7 of their currents. It was not kept.

@@ -63,13 +63,19 @@ def nominal_current(row, iref):
     return model.LSB * code * (fs_trim.FIRST_RATIO + fs_trim.STEP_RATIO * fstrim) * iref / 10e-6
 
 
-def steps(rows, value):
-    """pwl points of a value over the sweep: the last row's at hold, this row's at change and free."""
+def steps(rows, value, jump=0):
+    """pwl points of a value over the sweep: the last row's at hold, this row's at change and free.
+
+    Between hold and change the value ramps, or with jump it holds until that far ahead of the
+    change point."""
     points = []
     for index, row in enumerate(rows):
         before = value(rows[index - 1] if index else row)
-        points += [(3 * index, before), (3 * index + 1, value(row)), (3 * index + 2, value(row))]
-    return ", ".join(f"{x}, {y:.9g}" for x, y in points)
+        points.append((3 * index, before))
+        if jump:
+            points.append((3 * index + 1 - jump, before))
+        points += [(3 * index + 1, value(row)), (3 * index + 2, value(row))]
+    return ", ".join(f"{x:g}, {y:.9g}" for x, y in points)
 
 
 # ==============================================================================
@@ -117,26 +123,35 @@ print rows
 .end
 """
 
+# At ss, 27 C, a code bit that turns on between two points of the sweep sends
+# the point into gmin stepping, about 13 s each. The model bench therefore
+# sweeps in eighths, with the code pins ramped from hold to change and the
+# other pins switched on the last eighth, because UP, DN and the trims fall
+# back when ramped.
+SUB_STEPS = 8
+
 SWEEP = """option temp={temp}
 alter vsup dc={vdd}
-dc vstep 0 {last} 1
+dc vstep 0 {last} {step}
 let id = (i(vmp) - i(vmn))/2
 wrdata {file} id {legs}
 """
 
 
-def deck(settings, rows, sweeps):
-    """The pin table swept once for each (temperature, supply, file) of sweeps."""
+def deck(settings, rows, sweeps, sub_steps=1):
+    """The pin table swept once for each (temperature, supply, file) of sweeps, in sub_steps a point."""
     pins = []
     for pin in PINS:
-        levels = steps(rows, lambda row, pin=pin: pin_level(row, pin))
+        jump = 0 if pin.startswith("code") or sub_steps == 1 else 1 / sub_steps
+        levels = steps(rows, lambda row, pin=pin: pin_level(row, pin), jump)
         pins.append(f"b{pin} {pin}s 0 v=v(vdd)*pwl(v(step), {levels})")
         pins.append(f"r{pin} {pin}s {pin} 1k")
     return DECK.format(
         rule=RULE, header=settings["header"], netlist=settings["netlist"], root=settings["root"],
         pump_stage=fs_trim.PUMP_STAGE.format(rule=RULE, root=settings["root"], supply="{vdd}"),
         pins="\n".join(pins), replica=steps(rows, lambda row: nominal_current(row, settings["iref"])),
-        sweeps="".join(SWEEP.format(temp=temp, vdd=vdd, file=file, last=3 * len(rows) - 1, legs=" ".join(LEG_CURRENTS))
+        sweeps="".join(SWEEP.format(temp=temp, vdd=vdd, file=file, last=3 * len(rows) - 1,
+                                    step=f"{1 / sub_steps:g}", legs=" ".join(LEG_CURRENTS))
                        for temp, vdd, file in sweeps),
         rows=len(rows), legs=" ".join(LEG_CURRENTS), short_gmin_steps=ngspice.SHORT_GMIN_STEPS)
 
@@ -145,19 +160,19 @@ def deck(settings, rows, sweeps):
 # Reading the sweeps
 # ==============================================================================
 
-def read_sweep(path, rows):
-    """{label: current} at the free point of every row, from a wrdata file of one vector."""
+def read_sweep(path, rows, sub_steps=1):
+    """{label: current} at the free point of every row, from a wrdata file of the sweep."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise ngspice.SimulationError(f"{path}: {error}") from error
-    points = 3 * len(rows)
+    points = (3 * len(rows) - 1) * sub_steps + 1
     columns = 2 * (1 + len(LEG_CURRENTS))
     if data.shape != (points, columns):
         raise ngspice.SimulationError(f"{path} holds {data.shape} values, not {points} rows of {columns}")
-    if not np.allclose(data[:, 0], np.arange(points)) or not np.all(np.isfinite(data)):
+    if not np.allclose(data[:, 0], np.arange(points) / sub_steps) or not np.all(np.isfinite(data)):
         raise ngspice.SimulationError(f"{path} is not the sweep of the table")
-    free = data[2::3, 1::2]
+    free = data[::sub_steps][2::3, 1::2]
     return {row[0]: free[index] for index, row in enumerate(rows)}
 
 
@@ -194,9 +209,9 @@ def main():
         transistors = trim.trim_die(settings)
         transistors |= trim.shipped(settings, transistors["fstrim"], transistors["baltrim"],
                                     nominal_too=False, hot=False, down_at_trim=transistors["ifs_dn_trim_ua"])
-        ngspice.run(deck(settings, rows, sweeps), folder, "sweep")
-        at_trim = block_figures(read_sweep(folder / "trim.txt", rows))
-        corner = block_figures(read_sweep(folder / sweeps[-1][2], rows))
+        ngspice.run(deck(settings, rows, sweeps, SUB_STEPS), folder, "sweep")
+        at_trim = block_figures(read_sweep(folder / "trim.txt", rows, SUB_STEPS))
+        corner = block_figures(read_sweep(folder / sweeps[-1][2], rows, SUB_STEPS))
         density = noise.measure(settings)["id_pa"] * 1e-12
         parameters = model.Parameters(
             bits_trim=at_trim["bits"], bits_corner=corner["bits"],

@@ -93,6 +93,9 @@ vmp   vgp vcmnode 0
 vmn   vgn vcmnode 0
 ccm   vcmnode 0 208p
 
+* Only what the measures read is kept, which leaves every value the same
+.save i(vmp) i(vmn) v(nctl) v(rep)
+
 .control
 {control}.endc
 .end
@@ -293,7 +296,8 @@ def shipped(settings, fstrim, baltrim, nominal_too=True, hot=True, down_at_trim=
 # ==============================================================================
 
 # Start times in ns; each charge is read over the 100 ns from 5 ns before its
-# pulse. The net charge of the first pair at code 255 is within 0.001 % of a
+# pulse. The code-8 train at 85 C stops after its pairs, because no row reads
+# its single pulses. The net charge of the first pair at code 255 is within 0.001 % of a
 # pulse of that of the third, so the code-255 train stops after one pair. At
 # code 8 the single pulses follow three pairs, because their charge moves by
 # up to 0.09 % with the number of pairs before them. Short gmin steps leave
@@ -333,16 +337,17 @@ def edges(starts, vdd):
 
 
 def train(settings, code, fstrim, baltrim, temp):
-    """Net charge of the last pair, and at code 8 the single UP and DN pulse charges."""
+    """Net charge of the last pair, and at code 8 and the corner's own temperature the single UP
+    and DN pulse charges."""
     vdd = settings["vdd"]
-    single = code == 8
-    pairs = PAIRS_8 if single else PAIRS_255
+    single = code == 8 and temp == settings["temp"]
+    pairs = PAIRS_8 if code == 8 else PAIRS_255
     up = pairs + ([SINGLE_UP] if single else [])
     down = pairs + ([SINGLE_DOWN] if single else [])
     stop = SINGLE_DOWN + 100 if single else pairs[-1] + 100
     singles = SINGLE.format(up=SINGLE_UP - 5, down=SINGLE_DOWN - 5, stop=SINGLE_DOWN + 95) if single else ""
     control = TRAIN.format(stop=stop, start=pairs[-1] - 5, end=pairs[-1] + 95, single=singles, current=UP_CURRENT)
-    if not single:
+    if code != 8:
         control = ngspice.SHORT_GMIN_STEPS + "\n" + control
     name = f"train{code}" if temp == settings["temp"] else f"train{code}_hot"
     text = TRAIN_DECK.format(title=f"pulse train at code {code}", header=settings["header"],
@@ -357,12 +362,14 @@ def trains(settings, fstrim, baltrim, temp, suffix=""):
     full = train(settings, FULL, fstrim, baltrim, temp)
     low = train(settings, 8, fstrim, baltrim, temp)
     charge8 = 8 * UNIT * WIDTH
-    return {f"net255{suffix}_pct": abs(share_pct(full["net"], FULL)),
-            f"net8{suffix}_pct": abs(share_pct(low["net"], 8)),
-            f"up8_abs{suffix}_pct": (low["qup"] / charge8 - 1) * 100,
-            f"dn8_abs{suffix}_pct": (-low["qdn"] / charge8 - 1) * 100,
-            f"servo255{suffix}_mv": abs(full["nctl_v"] - full["rep_v"]) * 1e3,
-            f"servo8{suffix}_mv": abs(low["nctl_v"] - low["rep_v"]) * 1e3}
+    figures = {f"net255{suffix}_pct": abs(share_pct(full["net"], FULL)),
+               f"net8{suffix}_pct": abs(share_pct(low["net"], 8)),
+               f"servo255{suffix}_mv": abs(full["nctl_v"] - full["rep_v"]) * 1e3,
+               f"servo8{suffix}_mv": abs(low["nctl_v"] - low["rep_v"]) * 1e3}
+    if temp == settings["temp"]:
+        figures |= {f"up8_abs{suffix}_pct": (low["qup"] / charge8 - 1) * 100,
+                    f"dn8_abs{suffix}_pct": (-low["qdn"] / charge8 - 1) * 100}
+    return figures
 
 
 # ==============================================================================

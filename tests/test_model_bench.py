@@ -24,13 +24,15 @@ def currents_of(row):
     return [current, BASE, *legs]
 
 
-def write_sweep(path, rows=ROWS, garble=None):
+def write_sweep(path, rows=ROWS, garble=None, sub_steps=1):
+    """The sweep as wrdata writes it, with each row's currents at its free point and zeros elsewhere."""
     lines = []
-    for index, row in enumerate(rows):
-        for phase in range(3):
-            point = 3 * index + phase
-            values = currents_of(row) if phase == 2 else [0.0] * 6
-            lines.append(" ".join(f"{point:.10e} {value:.10e}" for value in values))
+    last = 3 * len(rows) - 1
+    for step in range(last * sub_steps + 1):
+        point = step / sub_steps
+        index, phase = divmod(point, 3)
+        values = currents_of(rows[int(index)]) if phase == 2 else [0.0] * 6
+        lines.append(" ".join(f"{point:.10e} {value:.10e}" for value in values))
     if garble is not None:
         lines[garble] = lines[garble].replace("e", "x", 1)
     path.write_text("\n".join(lines) + "\n")
@@ -57,6 +59,32 @@ def test_steps_hold_the_last_row_then_change():
     rows = [("a", 8, 8, 8, 1, 0), ("b", 16, 8, 8, 1, 0)]
     points = model_bench.steps(rows, lambda row: row[1])
     assert points == "0, 8, 1, 8, 2, 8, 3, 8, 4, 16, 5, 16"
+
+
+def test_steps_jump_on_the_last_sub_step():
+    rows = [("a", 8, 8, 8, 1, 0), ("b", 16, 8, 8, 1, 0)]
+    points = model_bench.steps(rows, lambda row: row[1], jump=0.125)
+    assert points == "0, 8, 0.875, 8, 1, 8, 2, 8, 3, 8, 3.875, 8, 4, 16, 5, 16"
+
+
+def test_deck_ramps_the_code_pins_alone(tmp_path):
+    settings = {"header": "h.spice", "netlist": "n.spice", "root": str(tmp_path), "iref": 10e-6}
+    text = model_bench.deck(settings, ROWS, [(27.0, 3.3, "trim.txt")], sub_steps=8)
+    assert "dc vstep 0 53 0.125" in text
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("b")}
+    assert all(".875," not in lines[f"bcode{bit}"] for bit in range(8))
+    assert "6.875, 1, 7, 1," in lines["bup"] and "42.875, 1, 43, 0," in lines["bup"]
+    single = model_bench.deck(settings, ROWS, [(27.0, 3.3, "trim.txt")])
+    assert "dc vstep 0 53 1\n" in single and ".875" not in single
+
+
+def test_free_points_of_a_sub_stepped_sweep(tmp_path):
+    path = write_sweep(tmp_path / "s.txt", sub_steps=8)
+    figures = model_bench.block_figures(model_bench.read_sweep(path, ROWS, 8))
+    assert figures["bits"] == pytest.approx(BITS, rel=1e-9)
+    assert figures["legs"] == pytest.approx(LEGS)
+    with pytest.raises(ngspice.SimulationError):
+        model_bench.read_sweep(path, ROWS)
 
 
 def test_bits_legs_and_nets_from_a_sweep(tmp_path):

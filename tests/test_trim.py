@@ -187,10 +187,18 @@ def test_trains_read_net_charge_and_single_pulses(tmp_path):
 def test_whole_bench_at_a_cold_corner(tmp_path):
     figures = trim.measure(settings_for(tmp_path))
     assert (figures["fstrim"], figures["baltrim"]) == (9, 2)
-    for name in ("fs_error_pct", "fs_error_hot_pct", "net255_pct", "net255_hot_pct", "dn8_abs_hot_pct",
-                 "fs_up_baltrim8_error_hot_pct"):
+    for name in ("fs_error_pct", "fs_error_hot_pct", "net255_pct", "net255_hot_pct", "net8_hot_pct",
+                 "servo8_hot_mv", "fs_up_baltrim8_error_hot_pct"):
         assert name in figures
-    assert figures["up8_abs_hot_pct"] != pytest.approx(figures["up8_abs_pct"])
+    assert figures["net8_hot_pct"] != pytest.approx(figures["net8_pct"])
+
+
+def test_the_hot_code_8_train_stops_after_its_pairs(tmp_path):
+    figures = trim.measure(settings_for(tmp_path))
+    assert "up8_abs_hot_pct" not in figures and "dn8_abs_hot_pct" not in figures
+    hot = (tmp_path / "run" / "train8_hot.sp").read_text()
+    assert "tran 0.5n 320n" in hot and "q_up" not in hot
+    assert "tran 0.5n 600n" in (tmp_path / "run" / "train8.sp").read_text()
 
 
 def test_missing_environment_fails():
