@@ -903,3 +903,23 @@ VCM by 37.0 mV, 31.9 mV and 42.3 mV at tt, ss_cold and ff_hot, against 10 mV
   not run beside the present decks, because the local error sets the step
   after the edges. settle_us moved by up to 0.5 ns and recovery8_us by up to
   0.3 ns.
+
+6.8 Result
+----------
+
+The clean-clone run of commit 6e68317, with the savings of notes 6.1, 6.4
+and 6.6, took 16 min 23 s and 110.7 CPU-minutes, and the yardstick read
+12.34 s before it and 12.27 s after it, 542 yardsticks. The run of commit
+3a68ef3, with all the savings above, took 14 min 30 s and 103.3
+CPU-minutes against a yardstick of 11.85 s before and 11.99 s after, 523
+yardsticks. Both runs gave the figures of the runs above, the verdicts are
+unchanged (swale_dac_array PASS, swale_pump OPEN on pulse8_abs_dn and
+servo_margin_8_ss_hot) and the four faults are caught. The work fell by
+about 13 % against the same benches before these savings, but on this host
+the yardstick ran 1.8 times faster than during the run of 8f8bac6 and the
+unchanged benches only 1.3 to 1.7 times faster. The trim decks and trains of
+3a68ef3 also ran 5 % to 10 % slower than those of 6e68317 with the same
+code, while its yardstick read 4 % faster, so the ratio is still over 500.
+What remains is mostly cold operating points, about 6 s each, and the
+code-8 train, whose operating point and time step are held for the reason
+of note 6.1.

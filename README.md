@@ -40,7 +40,7 @@ spur.
 ## Results
 
 The figures below come from a clean-clone run of `.ci/run` (commit
-0f05d55, run twice with the same figures), which runs `signoff run` on
+3a68ef3), which runs `signoff run` on
 signoff/swale_dac_array.toml and on signoff/swale_pump.toml. Every pump
 bench simulates the drawn DAC unit array
 from its extracted netlist (capacitance only) and the other blocks from their
@@ -65,8 +65,8 @@ pulse8_abs_dn and servo_margin_8_ss_hot, stand in signoff/pending.
 | noise, i_d at 1 MHz, code 255, both switches on (.noise estimate) | 15 pA/rtHz | 4.34 pA/rtHz | ff_hot | met |
 | power, whole circuit at code 255 | 11 mW | 8.95 mW | tt | met |
 | model_fs, model against transistors, shipped full scale | +-2 % | -0.011 % | ff_hot | met |
-| transfer_typical, whole circuit, 8 UP pulses at code 128 | +-5 % | -1.33 % | tt | met |
-| gain_flatness, codes 32 to 255 | 3 % | 0.74 % | ff_hot | met |
+| transfer_typical, whole circuit, 8 UP pulses at code 128 | +-5 % | -1.32 % | tt | met |
+| gain_flatness, codes 32 to 255 | 3 % | 0.62 % | ff_hot | met |
 | ota_stability, cmfb_stability, servo_stability, replica_stability | 45 deg | 84.3, 62.1, 74.7, 78.9 deg | ff_hot | met |
 | startup, common modes within 50 mV after the supply ramp (nominal die) | 20 us | 1.57 us | ss_cold | met |
 | logic_bench / logic_reset, failures and unknown outputs in Icarus | 0 / 0 | 0 / 0 | | met |
@@ -103,10 +103,11 @@ rows are in sweeps/swale_pump_sweeps.toml.
 | inl_superposition, largest difference between the swept INL and the model's | 0.15 LSB | 0.013 LSB | tt sample 2, code 126 | met |
 
 Four planted faults are caught in that run: the swapped steering gates by
-rep_offset_255 (REP 32 mV to 42 mV from VCM), a switch gate of one bit-5 unit drawn onto the b6 line by LVS of
-the array, the base leg of the full-scale trim drawn 36 um wide in place of
-46 um by fs_trimmed_dac_nominal (the model then reads fstrim 15 and an untrimmed
-error near -20 %), and the logic's clamp at 7 by logic_bench.
+rep_offset_255 (REP 32 mV to 42 mV from VCM), a switch gate of one bit-5
+unit drawn onto the b6 line by LVS of the array, the base leg of the
+full-scale trim drawn 36 um wide in place of 46 um by fs_trimmed_dac_nominal
+(the model then reads fstrim 15 and an untrimmed error near -20 %), and the
+logic's clamp at 7 by logic_bench.
 
 pulse8_abs_dn misses by 0.09 points in one ff_hot sample after four recorded
 attempts (design notes 2), about the numerical scatter of the code-8 pulse
@@ -143,45 +144,47 @@ or more: the user time of `time bash .ci/run` over the figure that
 `../shared/tools/yardstick` prints (the user time of a fixed ngspice run,
 fastest of five), taken right before and right after the run on the same
 idle machine, the smaller one counting. The target is 500, and later work
-may use the room up to 550. Three clean-clone runs were made with the trim
-bench, each with an empty HOME, ../shared beside the clone and nothing else
-on the 8-core machine. The last two ran the final benches, on a host whose
-speed moved by up to a third between the five yardstick runs, and every
-unchanged bench took 20 % to 200 % longer than in the first, so their ratios
-are well above what the code costs. No run is under 550.
+may use the room up to 550. Each run below was made from a clean clone with
+an empty HOME, ../shared beside the clone and nothing else on the 8-core
+machine. The savings of design notes 6 took the work from 178.3
+CPU-minutes to 103.3, but the host ran the yardstick 1.8 times faster than
+during the run of 8f8bac6 and the unchanged benches only 1.3 to 1.7 times
+faster, so the same work now reads about 15 % more yardsticks. No run is at
+or under 500.
 
-| Figure | 219e184 | 0f05d55, first | 0f05d55, second |
+| Figure | 8f8bac6 | 6e68317 | 3a68ef3 |
 |---|---|---|---|
-| wall time | 28 min 10 s | 35 min 15 s | 32 min 19 s |
-| user time | 186.5 CPU-minutes (11190 s) | 230.7 CPU-minutes (13843 s) | 209.7 CPU-minutes (12580 s) |
-| yardstick before / after | 20.83 s / 20.20 s | 17.10 s / 20.04 s | 21.47 s / 18.53 s |
-| spread of the five yardstick runs after | 20.2 s to 25.8 s | 20.0 s to 29.3 s | 18.5 s to 27.4 s |
-| ratio | 554 | 809 | 679 |
+| wall time | 27 min 43 s | 16 min 23 s | 14 min 30 s |
+| user time | 178.3 CPU-minutes (10698 s) | 110.7 CPU-minutes (6644 s) | 103.3 CPU-minutes (6195 s) |
+| yardstick before / after | 21.33 s / 24.33 s | 12.34 s / 12.27 s | 11.85 s / 11.99 s |
+| ratio | 502 | 542 | 523 |
 
-The first run took 97.0 CPU-minutes in the trim bench, where balance and
-fs_trim had taken 107.7 in the run of commit 94c92cb, and the final code
-saves one more cold operating point in every full-scale search and in every
-tt trim run (design notes 4.4). On a machine with two cores a run of about
-190 CPU-minutes takes about 100 minutes. The time of each run below, from
-the last run, was read from its run folder by `scripts/bench_times.py`, with
-eight runs sharing eight cores, so it is wall time per run, close to its CPU
-time. The faults, DRC, LVS, extraction and pytest take the rest.
+On a machine with two cores a run of about 105 CPU-minutes takes about 55
+minutes. The time of each bench below, from the run of 3a68ef3, was read
+from its run folders by `scripts/bench_times.py`, with eight runs sharing
+eight cores, so it is wall time per run, close to its CPU time. The faults,
+DRC, LVS, extraction and pytest take the rest.
 
-| Bench | Runs | Time per run | Total | In run 219e184 |
+| Bench | Runs | Time per run | Total | In run 8f8bac6 |
 |---|---|---|---|---|
-| trim (the ss_cold runs also at 85 C) | 15 | 5.1 to 11.0 min | 109.3 min | 97.0 min |
-| model | 3 | 2.9 to 9.7 min | 17.6 min | 17.3 min |
-| dac_fs (array configuration, with its nominal row) | 16 | 0.6 to 1.4 min | 14.8 min | 13.0 min |
-| loop_gain | 3 | 4.0 to 4.1 min | 12.3 min | 13.8 min |
-| startup (nominal and two samples a corner) | 9 | 0.7 to 1.4 min | 10.3 min | 7.4 min |
-| windup | 3 | 2.6 to 3.2 min | 8.9 min | 6.3 min |
-| dac_inl | 10 | 0.8 to 1.0 min | 8.8 min | 6.1 min |
-| pulse8 | 3 | 2.0 to 2.2 min | 6.4 min | 5.9 min |
-| rep_train | 3 | 1.8 to 2.0 min | 5.6 min | 3.9 min |
-| replica_loop | 3 | 1.2 to 1.3 min | 3.7 min | 3.7 min |
-| ota_loop, noise, servo_loop, cmfb_loop | 3 each | under 1.0 min | 6.1 min | 6.4 min |
-| power | 1 | 1.9 min | 1.9 min | 2.2 min |
-| ctrl_flow, ctrl_bench | 1 each | 1.7 min, under 1 s | 1.7 min | 1.5 min |
+| trim (the ss_cold runs also at 85 C) | 15 | 2.6 to 5.0 min | 54.5 min | 87.8 min |
+| model | 3 | 2.3 to 3.9 min | 9.9 min | 17.6 min |
+| loop_gain | 3 | 2.3 to 2.5 min | 7.2 min | 12.9 min |
+| startup (nominal and two samples a corner) | 9 | 0.5 to 0.7 min | 5.4 min | 8.6 min |
+| dac_fs (array configuration, with its nominal row) | 16 | 0.2 to 0.4 min | 5.3 min | 11.5 min |
+| dac_inl | 10 | 0.4 to 0.5 min | 4.2 min | 5.6 min |
+| pulse8 | 3 | 1.1 min | 3.3 min | 4.7 min |
+| windup | 3 | 0.9 to 1.0 min | 2.7 min | 7.5 min |
+| replica_loop | 3 | 0.7 min | 2.1 min | 3.6 min |
+| rep_train | 3 | 0.5 to 0.6 min | 1.7 min | 4.8 min |
+| ota_loop, servo_loop, noise, cmfb_loop | 3 each | under 0.4 min | 3.2 min | 6.2 min |
+| ctrl_flow, ctrl_bench | 1 each | 0.9 min, under 1 s | 0.9 min | 1.8 min |
+| power | 1 | 0.8 min | 0.8 min | 2.0 min |
+
+The code-8 train of the trim bench is now the largest item, 20 runs of about
+1.5 minutes. Its operating point and time step are held, because its single
+pulses move by up to 0.1 points with either (design notes 4.2 and 6.1) while
+pulse8_abs_dn misses by 0.09 points.
 
 ## Layout of the repository
 
