@@ -920,6 +920,13 @@ the yardstick ran 1.8 times faster than during the run of 8f8bac6 and the
 unchanged benches only 1.3 to 1.7 times faster. The trim decks and trains of
 3a68ef3 also ran 5 % to 10 % slower than those of 6e68317 with the same
 code, while its yardstick read 4 % faster, so the ratio is still over 500.
-What remains is mostly cold operating points, about 6 s each, and the
+The run of commit d12caeb, which changed only the README and these notes,
+took 13 min 25 s and 95.7 CPU-minutes with every figure the same, and the
+yardstick read 11.27 s before it and 11.09 s after it, 517 yardsticks.
+What remains is mostly cold operating points, about 6 s each, the start-up
+of each ngspice process, about 3.3 s for the extracted array, and the
 code-8 train, whose operating point and time step are held for the reason
-of note 6.1.
+of note 6.1. Two more trials were made. A startup deck at reltol=1e-3 with
+the pins following the supply still stopped at ss_cold (both samples) with
+a time step too small at node code0, and .save in the other transient decks
+saved 1 % to 6 %, within the host's spread, so neither was kept.
