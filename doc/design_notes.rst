@@ -853,6 +853,15 @@ stops after its three pairs, at 320 ns in place of 600 ns, because no row and
 no table reads its single pulses. Its net charge and servo margin come from
 the same time points as before.
 
+Each ngspice process spends about 3.3 s reading the extracted array before
+its first analysis. Both trains of a temperature now share one process and
+one set of sources. The code-8 train runs first, so its deck and matrix are
+those of a run of its own, and the code-255 train follows with the code pins
+altered to 255 and short gmin steps, and stops after the first pair as
+before. This saves 20 process starts a sign-off. On the first two samples
+of tt, ss_cold and ff_hot every figure of the trim bench is the same as in
+the run of commit d12caeb in all six printed digits.
+
 6.4 Full-scale search of the array at typical
 ---------------------------------------------
 

@@ -11,9 +11,10 @@ corner, and at a cold corner again at 85 C: the UP and DN currents at code
 codes 255 and 8.
 
 The operating points of the search, the held points and the shipped state
-run in decks of their own with short gmin steps. Every train runs in its own
-ngspice process, the code-255 train with short gmin steps and the code-8
-train with the default iteration limits."""
+run in decks of their own with short gmin steps. The trains of each
+temperature run in one ngspice process, the code-8 train first with the
+default iteration limits and then the code-255 train with short gmin
+steps."""
 
 import os
 import sys
@@ -296,28 +297,32 @@ def shipped(settings, fstrim, baltrim, nominal_too=True, hot=True, down_at_trim=
 # ==============================================================================
 
 # Start times in ns; each charge is read over the 100 ns from 5 ns before its
-# pulse. The code-8 train at 85 C stops after its pairs, because no row reads
-# its single pulses. The net charge of the first pair at code 255 is within 0.001 % of a
-# pulse of that of the third, so the code-255 train stops after one pair. At
-# code 8 the single pulses follow three pairs, because their charge moves by
-# up to 0.09 % with the number of pairs before them. Short gmin steps leave
-# the code-255 train the same to ten digits, but move the single pulses at
-# code 8 by up to 0.09 points, so the code-8 train keeps the default.
-PAIRS_255 = [20]
-PAIRS_8   = [20, 120, 220]
+# pulse. At code 8 the single pulses follow three pairs, because their charge
+# moves by up to 0.09 % with the number of pairs before them. The code-8
+# train at 85 C stops after its pairs, because no row reads its single pulses.
+PAIRS_8 = [20, 120, 220]
 SINGLE_UP, SINGLE_DOWN = 400, 500
 
-# Each measure prints its value with six digits, so the full value is
-# printed again under a name of its own.
+# The net charge of the first pair at code 255 is within 0.001 % of a pulse
+# of that of the third, so the code-255 train stops after one pair, on the
+# same sources.
+PAIR_255, STOP_255 = 20, 120
+
+# Both trains of a temperature share one ngspice process, the code-8 train
+# first, so that its deck and its matrix are exactly those of a run of its
+# own. Short gmin steps leave the code-255 train the same to ten digits, but
+# move the single pulses at code 8 by up to 0.09 points, so they are set
+# between the two. Each measure prints its value with six digits, so the
+# full value is printed again under a name of its own.
 TRAIN = """tran 0.5n {stop}n
 let id = {current}
-meas tran net_pair integ id from={start}n to={end}n
-meas tran nctl_end find v(nctl) at={end}n
-meas tran rep_end find v(rep) at={end}n
-let net = net_pair
-let nctl_v = nctl_end
-let rep_v = rep_end
-print net nctl_v rep_v
+meas tran net_pair{code} integ id from={start}n to={end}n
+meas tran nctl_end{code} find v(nctl) at={end}n
+meas tran rep_end{code} find v(rep) at={end}n
+let net{code} = net_pair{code}
+let nctl{code}_v = nctl_end{code}
+let rep{code}_v = rep_end{code}
+print net{code} nctl{code}_v rep{code}_v
 {single}"""
 
 SINGLE = """meas tran q_up integ id from={up}n to={down}n
@@ -336,39 +341,39 @@ def edges(starts, vdd):
     return " ".join(points)
 
 
-def train(settings, code, fstrim, baltrim, temp):
-    """Net charge of the last pair, and at code 8 and the corner's own temperature the single UP
-    and DN pulse charges."""
+def trains_text(settings, fstrim, baltrim, temp):
+    """Deck of the code-8 train and then the code-255 train, with the single pulses at code 8 at
+    the corner's own temperature."""
     vdd = settings["vdd"]
-    single = code == 8 and temp == settings["temp"]
-    pairs = PAIRS_8 if code == 8 else PAIRS_255
-    up = pairs + ([SINGLE_UP] if single else [])
-    down = pairs + ([SINGLE_DOWN] if single else [])
-    stop = SINGLE_DOWN + 100 if single else pairs[-1] + 100
+    single = temp == settings["temp"]
+    up = PAIRS_8 + ([SINGLE_UP] if single else [])
+    down = PAIRS_8 + ([SINGLE_DOWN] if single else [])
+    stop = SINGLE_DOWN + 100 if single else PAIRS_8[-1] + 100
     singles = SINGLE.format(up=SINGLE_UP - 5, down=SINGLE_DOWN - 5, stop=SINGLE_DOWN + 95) if single else ""
-    control = TRAIN.format(stop=stop, start=pairs[-1] - 5, end=pairs[-1] + 95, single=singles, current=UP_CURRENT)
-    if code != 8:
-        control = ngspice.SHORT_GMIN_STEPS + "\n" + control
-    name = f"train{code}" if temp == settings["temp"] else f"train{code}_hot"
-    text = TRAIN_DECK.format(title=f"pulse train at code {code}", header=settings["header"],
+    control = TRAIN.format(code=8, stop=stop, start=PAIRS_8[-1] - 5, end=PAIRS_8[-1] + 95, single=singles,
+                           current=UP_CURRENT)
+    control += ngspice.SHORT_GMIN_STEPS + "\n"
+    control += "".join(f"alter vcode{bit} dc={vdd:g}\n" for bit in range(8))
+    control += TRAIN.format(code=FULL, stop=STOP_255, start=PAIR_255 - 5, end=PAIR_255 + 95, single="",
+                            current=UP_CURRENT)
+    return TRAIN_DECK.format(title="pulse trains at codes 8 and 255", header=settings["header"],
                              netlist=settings["netlist"], root=settings["root"], temp=temp, vdd=vdd,
-                             iref=settings["iref"], code=code, fstrim=fstrim, baltrim=baltrim,
+                             iref=settings["iref"], code=8, fstrim=fstrim, baltrim=baltrim,
                              up=edges(up, vdd), dn=edges(down, vdd), control=control)
-    return ngspice.run(text, settings["folder"], name)
 
 
 def trains(settings, fstrim, baltrim, temp, suffix=""):
-    """Figures of the code-255 and code-8 trains at one temperature, suffix before each unit."""
-    full = train(settings, FULL, fstrim, baltrim, temp)
-    low = train(settings, 8, fstrim, baltrim, temp)
+    """Figures of the code-8 and code-255 trains at one temperature, suffix before each unit."""
+    name = "trains" if temp == settings["temp"] else "trains_hot"
+    values = ngspice.run(trains_text(settings, fstrim, baltrim, temp), settings["folder"], name)
     charge8 = 8 * UNIT * WIDTH
-    figures = {f"net255{suffix}_pct": abs(share_pct(full["net"], FULL)),
-               f"net8{suffix}_pct": abs(share_pct(low["net"], 8)),
-               f"servo255{suffix}_mv": abs(full["nctl_v"] - full["rep_v"]) * 1e3,
-               f"servo8{suffix}_mv": abs(low["nctl_v"] - low["rep_v"]) * 1e3}
+    figures = {f"net255{suffix}_pct": abs(share_pct(values["net255"], FULL)),
+               f"net8{suffix}_pct": abs(share_pct(values["net8"], 8)),
+               f"servo255{suffix}_mv": abs(values["nctl255_v"] - values["rep255_v"]) * 1e3,
+               f"servo8{suffix}_mv": abs(values["nctl8_v"] - values["rep8_v"]) * 1e3}
     if temp == settings["temp"]:
-        figures |= {f"up8_abs{suffix}_pct": (low["qup"] / charge8 - 1) * 100,
-                    f"dn8_abs{suffix}_pct": (-low["qdn"] / charge8 - 1) * 100}
+        figures |= {f"up8_abs{suffix}_pct": (values["qup"] / charge8 - 1) * 100,
+                    f"dn8_abs{suffix}_pct": (-values["qdn"] / charge8 - 1) * 100}
     return figures
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from swale import trim
+from swale import ngspice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -196,11 +196,28 @@ def test_whole_bench_at_a_cold_corner(tmp_path):
 def test_the_hot_code_8_train_stops_after_its_pairs(tmp_path):
     figures = trim.measure(settings_for(tmp_path))
     assert "up8_abs_hot_pct" not in figures and "dn8_abs_hot_pct" not in figures
-    hot = (tmp_path / "run" / "train8_hot.sp").read_text()
+    hot = (tmp_path / "run" / "trains_hot.sp").read_text()
     assert "tran 0.5n 320n" in hot and "q_up" not in hot
-    assert "tran 0.5n 600n" in (tmp_path / "run" / "train8.sp").read_text()
+    assert "tran 0.5n 600n" in (tmp_path / "run" / "trains.sp").read_text()
+
+
+def test_the_code_8_train_runs_first_with_the_default_limits(tmp_path):
+    trim.measure(settings_for(tmp_path))
+    text = (tmp_path / "run" / "trains.sp").read_text()
+    control = text[text.index(".control"):]
+    assert "code=8 " in text
+    assert control.index("tran 0.5n 600n") < control.index("option itl2=15") < control.index("alter vcode7")
+    assert control.index("alter vcode7") < control.index("tran 0.5n 120n")
 
 
 def test_missing_environment_fails():
     with pytest.raises(SystemExit):
         trim.settings_from({"SIGNOFF_DIR": "/tmp"})
+
+
+def test_the_code_255_train_runs_at_code_255(tmp_path):
+    settings = settings_for(tmp_path, vdd=3.6, temp=85.0)
+    values = ngspice.run(trim.trains_text(settings, 11, 10, 85.0), tmp_path / "run", "trains")
+    assert values["net255"] == pytest.approx(
+        (up(255, 11, 10, 3.6, 85) - down(255, 11, 3.6, 85)) * 5e-9, rel=1e-3)
+    assert values["net8"] == pytest.approx((up(8, 11, 10, 3.6, 85) - down(8, 11, 3.6, 85)) * 5e-9, rel=1e-3)
