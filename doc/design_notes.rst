@@ -939,3 +939,9 @@ of note 6.1. Two more trials were made. A startup deck at reltol=1e-3 with
 the pins following the supply still stopped at ss_cold (both samples) with
 a time step too small at node code0, and .save in the other transient decks
 saved 1 % to 6 %, within the host's spread, so neither was kept.
+
+The run of commit b7680c0, with the trains of each temperature in one
+process (note 6.3), took 13 min 4 s and 91.5 CPU-minutes with every figure
+and verdict the same, and the yardstick read 11.38 s before it and 12.91 s
+after it, 483 yardsticks. The trim bench took 44.4 CPU-minutes against 49.5
+in the run of d12caeb.

@@ -40,9 +40,9 @@ spur.
 ## Results
 
 The figures below come from a clean-clone run of `.ci/run` (commit
-3a68ef3, and again with the same figures at d12caeb), which runs `signoff run` on
-signoff/swale_dac_array.toml and on signoff/swale_pump.toml. Every pump
-bench simulates the drawn DAC unit array
+b7680c0, with the same figures as the runs of 3a68ef3 and d12caeb), which
+runs `signoff run` on signoff/swale_dac_array.toml and on
+signoff/swale_pump.toml. Every pump bench simulates the drawn DAC unit array
 from its extracted netlist (capacitance only) and the other blocks from their
 schematics. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and
 ff_hot (ff, 3.6 V, 85 C), with fixed-seed mismatch samples where a row has
@@ -147,39 +147,41 @@ idle machine, the smaller one counting. The target is 500, and later work
 may use the room up to 550. Each run below was made from a clean clone with
 an empty HOME, ../shared beside the clone and nothing else on the 8-core
 machine. The savings of design notes 6 took the work from 178.3
-CPU-minutes to 95.7, but the host ran the yardstick 1.9 times faster than
-during the run of 8f8bac6 and the unchanged benches only 1.3 to 1.8 times
-faster, so the same work now reads about 15 % more yardsticks. No run is at
-or under 500. The last two runs differ only in the README and the notes.
+CPU-minutes to 91.5, and the last run, of commit b7680c0, stands at 483
+yardsticks. The host ran the yardstick 1.9 times faster than during the run
+of 8f8bac6 but the unchanged benches only 1.3 to 1.8 times faster, so the
+same work now reads about 15 % more yardsticks than it did then, and the
+five yardstick runs after the last run spread from 12.9 s to 16.2 s. The
+runs of 3a68ef3 and d12caeb differ only in the README and the notes.
 
-| Figure | 8f8bac6 | 6e68317 | 3a68ef3 | d12caeb |
-|---|---|---|---|---|
-| wall time | 27 min 43 s | 16 min 23 s | 14 min 30 s | 13 min 25 s |
-| user time | 178.3 CPU-minutes (10698 s) | 110.7 CPU-minutes (6644 s) | 103.3 CPU-minutes (6195 s) | 95.7 CPU-minutes (5739 s) |
-| yardstick before / after | 21.33 s / 24.33 s | 12.34 s / 12.27 s | 11.85 s / 11.99 s | 11.27 s / 11.09 s |
-| ratio | 502 | 542 | 523 | 517 |
+| Figure | 8f8bac6 | 6e68317 | 3a68ef3 | d12caeb | b7680c0 |
+|---|---|---|---|---|---|
+| wall time | 27 min 43 s | 16 min 23 s | 14 min 30 s | 13 min 25 s | 13 min 4 s |
+| user time | 178.3 CPU-minutes (10698 s) | 110.7 CPU-minutes (6644 s) | 103.3 CPU-minutes (6195 s) | 95.7 CPU-minutes (5739 s) | 91.5 CPU-minutes (5491 s) |
+| yardstick before / after | 21.33 s / 24.33 s | 12.34 s / 12.27 s | 11.85 s / 11.99 s | 11.27 s / 11.09 s | 11.38 s / 12.91 s |
+| ratio | 502 | 542 | 523 | 517 | 483 |
 
-On a machine with two cores a run of about 100 CPU-minutes takes about 50
-minutes. The time of each bench below, from the run of d12caeb, was read
+On a machine with two cores a run of about 92 CPU-minutes takes about 46
+minutes. The time of each bench below, from the run of b7680c0, was read
 from its run folders by `scripts/bench_times.py`, with eight runs sharing
 eight cores, so it is wall time per run, close to its CPU time. The faults,
 DRC, LVS, extraction and pytest take the rest.
 
 | Bench | Runs | Time per run | Total | In run 8f8bac6 |
 |---|---|---|---|---|
-| trim (the ss_cold runs also at 85 C) | 15 | 2.5 to 4.8 min | 49.5 min | 87.8 min |
-| model | 3 | 2.2 to 3.6 min | 9.3 min | 17.6 min |
-| loop_gain | 3 | 2.1 to 2.3 min | 6.6 min | 12.9 min |
-| dac_fs (array configuration, with its nominal row) | 16 | 0.2 to 0.5 min | 5.3 min | 11.5 min |
-| startup (nominal and two samples a corner) | 9 | 0.5 to 0.6 min | 5.2 min | 8.6 min |
-| dac_inl | 10 | 0.4 to 0.5 min | 4.2 min | 5.6 min |
+| trim (the ss_cold runs also at 85 C) | 15 | 2.2 to 4.3 min | 44.4 min | 87.8 min |
+| model | 3 | 2.2 to 3.7 min | 9.5 min | 17.6 min |
+| loop_gain | 3 | 2.2 to 2.4 min | 6.8 min | 12.9 min |
+| startup (nominal and two samples a corner) | 9 | 0.5 to 0.8 min | 5.7 min | 8.6 min |
+| dac_fs (array configuration, with its nominal row) | 16 | 0.2 to 0.4 min | 5.0 min | 11.5 min |
+| dac_inl | 10 | 0.3 to 0.4 min | 3.6 min | 5.6 min |
 | pulse8 | 3 | 1.0 min | 3.0 min | 4.7 min |
-| windup | 3 | 0.8 to 0.9 min | 2.5 min | 7.5 min |
+| windup | 3 | 0.9 min | 2.7 min | 7.5 min |
 | replica_loop | 3 | 0.7 min | 2.0 min | 3.6 min |
-| rep_train | 3 | 0.5 to 0.6 min | 1.6 min | 4.8 min |
-| ota_loop, servo_loop, noise, cmfb_loop | 3 each | under 0.4 min | 2.8 min | 6.2 min |
-| ctrl_flow, ctrl_bench | 1 each | 0.8 min, under 1 s | 0.8 min | 1.8 min |
-| power | 1 | 0.8 min | 0.8 min | 2.0 min |
+| rep_train | 3 | 0.5 to 0.6 min | 1.7 min | 4.8 min |
+| ota_loop, servo_loop, noise, cmfb_loop | 3 each | under 0.4 min | 2.9 min | 6.2 min |
+| ctrl_flow, ctrl_bench | 1 each | 0.9 min, under 1 s | 0.9 min | 1.8 min |
+| power | 1 | 0.7 min | 0.7 min | 2.0 min |
 
 The code-8 train of the trim bench is now the largest item, 20 runs of about
 1.5 minutes. Its operating point and time step are held, because its single
