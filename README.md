@@ -183,8 +183,9 @@ DRC, LVS, extraction and pytest take the rest.
 | ctrl_flow, ctrl_bench | 1 each | 0.9 min, under 1 s | 0.9 min | 1.8 min |
 | power | 1 | 0.7 min | 0.7 min | 2.0 min |
 
-The code-8 train of the trim bench is now the largest item, 20 runs of about
-1.5 minutes. Its operating point and time step are held, because its single
+The code-8 train of the trim bench is now the largest item, about 1.5
+minutes in each of the 15 runs and 0.9 minutes more at 85 C in the five
+ss_cold runs. Its operating point and time step are held, because its single
 pulses move by up to 0.1 points with either (design notes 4.2 and 6.1) while
 pulse8_abs_dn misses by 0.09 points.
 
