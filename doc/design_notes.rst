@@ -944,4 +944,11 @@ The run of commit b7680c0, with the trains of each temperature in one
 process (note 6.3), took 13 min 4 s and 91.5 CPU-minutes with every figure
 and verdict the same, and the yardstick read 11.38 s before it and 12.91 s
 after it, 483 yardsticks. The trim bench took 44.4 CPU-minutes against 49.5
-in the run of d12caeb.
+in the run of d12caeb. A run of commit f136446, which changed only the
+README, took 15 min 3 s and 106.4 CPU-minutes with every figure the same,
+every bench 15 % to 25 % slower, and the yardstick at 12.51 s before and
+11.75 s after, 543 yardsticks. The same benches thus read 483 and 543, and
+the host's spread is larger than the margin to 500. The savings still open
+are one ngspice process for the search, the shipped state and the trains of
+a trim run (about 2.5 CPU-minutes), and short gmin steps in the code-8 train
+once pulse8_abs_dn has margin (about 3 CPU-minutes).
