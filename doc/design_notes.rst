@@ -907,6 +907,10 @@ VCM by 37.0 mV, 31.9 mV and 42.3 mV at tt, ss_cold and ff_hot, against 10 mV
 - On the trim deck of tt sample 1 (48 s), gminfactor 3, 30 and 100, itl1=30
   and noopiter took 60 s, 46 s, 53 s, 49 s and 53 s, every current the same
   within 5e-10 of itself. None is a saving beyond the host's spread.
+  Fixed gmin stepping (gminsteps 2, 4 and 8) landed on another operating
+  point, with the UP current at the nominal codes 2.3 % low. A .nodeset on
+  24 bias nodes, taken from the first point of the same die, left every
+  point in gmin stepping and took 52 s against 42 s.
 - A largest step of 250 ns or 500 ns in startup (100 ns now) and of 500 ns or
   1 us in windup (200 ns now) saved 0 s to 14 s a run, in a batch that was
   not run beside the present decks, because the local error sets the step
