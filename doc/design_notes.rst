@@ -837,7 +837,11 @@ table gives (tt, ss_cold and ff_hot, and power at tt alone).
 
 gain_flatness read 0.113 %, 0.573 % and 0.745 % before and 0.100 %, 0.559 %
 and 0.619 % after, so the integration method alone is worth about 0.1 points
-of it. Two decks were tried at reltol=1e-3 and left at 1e-4. pulse8 moved by
+of it. The trapezoidal rule rings for three time points after each rising UP
+edge on VGP and VGN (steps of up to 3 mV that alternate in sign, at tt, code
+255), where the gear waveform is smooth, and the two waveforms stay within
+0.6 mV of each other there. V_od shows no such steps, and its final value at
+code 255 is 0.24239 V against 0.24236 V with gear. Two decks were tried at reltol=1e-3 and left at 1e-4. pulse8 moved by
 +2.05 points at ff_hot (up_error_pct from 2.77 % to 4.83 %) and by -1.12
 points at ss_cold, against a tenth of its margin of 0.22 points. startup
 stopped at ss_cold with a time step too small at node code0 during the
