@@ -955,8 +955,11 @@ after it, 483 yardsticks. The trim bench took 44.4 CPU-minutes against 49.5
 in the run of d12caeb. A run of commit f136446, which changed only the
 README, took 15 min 3 s and 106.4 CPU-minutes with every figure the same,
 every bench 15 % to 25 % slower, and the yardstick at 12.51 s before and
-11.75 s after, 543 yardsticks. The same benches thus read 483 and 543, and
-the host's spread is larger than the margin to 500. The savings still open
+11.75 s after, 543 yardsticks. A run of commit f7da234, again with only the
+notes changed, took 13 min 16 s and 93.8 CPU-minutes with every figure the
+same, and the yardstick read 11.30 s before and 10.80 s after, 521
+yardsticks. The same benches thus read 483, 543 and 521, and the host's
+spread is larger than the margin to 500. The savings still open
 are one ngspice process for the search, the shipped state and the trains of
 a trim run (about 2.5 CPU-minutes), and short gmin steps in the code-8 train
 once pulse8_abs_dn has margin (about 3 CPU-minutes).

@@ -147,24 +147,25 @@ idle machine, the smaller one counting. The target is 500, and later work
 may use the room up to 550. Each run below was made from a clean clone with
 an empty HOME, ../shared beside the clone and nothing else on the 8-core
 machine. The savings of design notes 6 took the work from 178.3
-CPU-minutes to between 91.5 and 106.4, and the final benches read 483 and
-543 yardsticks in two runs. Commits b7680c0 and f136446 differ only in the
-README and the notes, as do 3a68ef3 and d12caeb, so the spread of the host
-alone is about 12 % against a margin of 3 %. In the run of f136446 every
+CPU-minutes to between 91.5 and 106.4, and the final benches read 483, 543
+and 521 yardsticks in three runs. Commits b7680c0, f136446 and f7da234
+differ only in the README and the notes, as do 3a68ef3 and d12caeb, so the
+spread of the host alone is about 12 % against a margin of 3 %. In the run of f136446 every
 bench took 15 % to 25 % longer than in the run of b7680c0, while the
 yardstick that counts was only 3 % slower. The host also ran the yardstick 1.9
 times faster than during the run of 8f8bac6 but the unchanged benches only
 1.3 to 1.8 times faster, so the same work now reads about 15 % more
 yardsticks than it did then. The budget of 500 is therefore met in one run
-of the final benches and missed in the other.
+of the final benches and missed in the other two, and every run is under
+550.
 
-| Figure | 8f8bac6 | 6e68317 | 3a68ef3 | d12caeb | b7680c0 | f136446 |
-|---|---|---|---|---|---|---|
-| wall time | 27 min 43 s | 16 min 23 s | 14 min 30 s | 13 min 25 s | 13 min 4 s | 15 min 3 s |
-| user time | 178.3 CPU-minutes (10698 s) | 110.7 CPU-minutes (6644 s) | 103.3 CPU-minutes (6195 s) | 95.7 CPU-minutes (5739 s) | 91.5 CPU-minutes (5491 s) | 106.4 CPU-minutes (6382 s) |
-| yardstick before / after | 21.33 s / 24.33 s | 12.34 s / 12.27 s | 11.85 s / 11.99 s | 11.27 s / 11.09 s | 11.38 s / 12.91 s | 12.51 s / 11.75 s |
-| spread of the five yardstick runs before / after | not kept | 12.3 s to 13.0 s / 12.3 s to 14.3 s | 11.8 s to 12.7 s / 12.0 s to 13.5 s | 11.3 s to 12.3 s / 11.1 s to 11.7 s | 11.4 s to 12.4 s / 12.9 s to 16.2 s | 12.5 s to 13.7 s / 11.7 s to 13.9 s |
-| ratio | 502 | 542 | 523 | 517 | 483 | 543 |
+| Figure | 8f8bac6 | 6e68317 | 3a68ef3 | d12caeb | b7680c0 | f136446 || f7da234 |
+|---|---|---|---|---|---|---|---|
+| wall time | 27 min 43 s | 16 min 23 s | 14 min 30 s | 13 min 25 s | 13 min 4 s | 15 min 3 s |13 min 16 s |
+| user time | 178.3 CPU-minutes (10698 s) | 110.7 CPU-minutes (6644 s) | 103.3 CPU-minutes (6195 s) | 95.7 CPU-minutes (5739 s) | 91.5 CPU-minutes (5491 s) | 106.4 CPU-minutes (6382 s) |93.8 CPU-minutes (5627 s) |
+| yardstick before / after | 21.33 s / 24.33 s | 12.34 s / 12.27 s | 11.85 s / 11.99 s | 11.27 s / 11.09 s | 11.38 s / 12.91 s | 12.51 s / 11.75 s |11.30 s / 10.80 s |
+| spread of the five yardstick runs before / after | not kept | 12.3 s to 13.0 s / 12.3 s to 14.3 s | 11.8 s to 12.7 s / 12.0 s to 13.5 s | 11.3 s to 12.3 s / 11.1 s to 11.7 s | 11.4 s to 12.4 s / 12.9 s to 16.2 s | 12.5 s to 13.7 s / 11.7 s to 13.9 s |11.3 s to 12.7 s / 10.8 s to 12.5 s |
+| ratio | 502 | 542 | 523 | 517 | 483 | 543 |521 |
 
 On a machine with two cores a run of 92 to 106 CPU-minutes takes about 46 to
 53 minutes. The time of each bench below, from the run of b7680c0, was read
