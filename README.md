@@ -159,13 +159,13 @@ yardsticks than it did then. The budget of 500 is therefore met in one run
 of the final benches and missed in the other two, and every run is under
 550.
 
-| Figure | 8f8bac6 | 6e68317 | 3a68ef3 | d12caeb | b7680c0 | f136446 || f7da234 |
+| Figure | 8f8bac6 | 6e68317 | 3a68ef3 | d12caeb | b7680c0 | f136446 | f7da234 |
 |---|---|---|---|---|---|---|---|
-| wall time | 27 min 43 s | 16 min 23 s | 14 min 30 s | 13 min 25 s | 13 min 4 s | 15 min 3 s |13 min 16 s |
-| user time | 178.3 CPU-minutes (10698 s) | 110.7 CPU-minutes (6644 s) | 103.3 CPU-minutes (6195 s) | 95.7 CPU-minutes (5739 s) | 91.5 CPU-minutes (5491 s) | 106.4 CPU-minutes (6382 s) |93.8 CPU-minutes (5627 s) |
-| yardstick before / after | 21.33 s / 24.33 s | 12.34 s / 12.27 s | 11.85 s / 11.99 s | 11.27 s / 11.09 s | 11.38 s / 12.91 s | 12.51 s / 11.75 s |11.30 s / 10.80 s |
-| spread of the five yardstick runs before / after | not kept | 12.3 s to 13.0 s / 12.3 s to 14.3 s | 11.8 s to 12.7 s / 12.0 s to 13.5 s | 11.3 s to 12.3 s / 11.1 s to 11.7 s | 11.4 s to 12.4 s / 12.9 s to 16.2 s | 12.5 s to 13.7 s / 11.7 s to 13.9 s |11.3 s to 12.7 s / 10.8 s to 12.5 s |
-| ratio | 502 | 542 | 523 | 517 | 483 | 543 |521 |
+| wall time | 27 min 43 s | 16 min 23 s | 14 min 30 s | 13 min 25 s | 13 min 4 s | 15 min 3 s | 13 min 16 s |
+| user time | 178.3 CPU-minutes (10698 s) | 110.7 CPU-minutes (6644 s) | 103.3 CPU-minutes (6195 s) | 95.7 CPU-minutes (5739 s) | 91.5 CPU-minutes (5491 s) | 106.4 CPU-minutes (6382 s) | 93.8 CPU-minutes (5627 s) |
+| yardstick before / after | 21.33 s / 24.33 s | 12.34 s / 12.27 s | 11.85 s / 11.99 s | 11.27 s / 11.09 s | 11.38 s / 12.91 s | 12.51 s / 11.75 s | 11.30 s / 10.80 s |
+| spread of the five yardstick runs before / after | not kept | 12.3 s to 13.0 s / 12.3 s to 14.3 s | 11.8 s to 12.7 s / 12.0 s to 13.5 s | 11.3 s to 12.3 s / 11.1 s to 11.7 s | 11.4 s to 12.4 s / 12.9 s to 16.2 s | 12.5 s to 13.7 s / 11.7 s to 13.9 s | 11.3 s to 12.7 s / 10.8 s to 12.5 s |
+| ratio | 502 | 542 | 523 | 517 | 483 | 543 | 521 |
 
 On a machine with two cores a run of 92 to 106 CPU-minutes takes about 46 to
 53 minutes. The time of each bench below, from the run of b7680c0, was read
