@@ -7,7 +7,11 @@ pulse8: single 5 ns UP and DN pulses at code 8
 
 * itl2=15 ends a gmin step of the cold operating point after 15 Newton
 * steps in place of 50. The pulse figures move by up to 0.03 points.
-.options klu itl2=15
+* trtol=3 tightens the local truncation error, which then sets the step
+* between edges, so the largest step is 5 ns. At ff_hot the pulse error read
+* 2.77 % with ngspice's trtol of 7 and a 1 ns largest step, 2.46 % now in
+* 14 % fewer Newton steps, and 2.06 % at reltol=1e-6 (design notes 6.9).
+.options klu itl2=15 trtol=3
 .param code=8 fstrim=8 baltrim=8
 .include pins.inc
 .include pump_core.inc
@@ -26,7 +30,7 @@ vmp   vgp vcmnode 0
 vmn   vgn vcmnode 0
 ccm   vcmnode 0 208p
 
-.tran 1n 860n
+.tran 1n 860n 0 5n
 
 .meas tran iup_dc avg par('(i(vmp)-i(vmn))/2') from=150n to=200n
 .meas tran idn_dc avg par('(i(vmp)-i(vmn))/2') from=400n to=450n

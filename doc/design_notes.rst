@@ -311,6 +311,12 @@ The dummies act on only a small part of the edge charge, so the charge does
 not come from the switch channels. A smaller gate swing on the switches is
 the next step.
 
+The trains had read every code-8 pulse about 0.7 % large, from the local
+truncation error of their step control (note 6.9). With the step control of
+note 6.9, pulse8_abs_dn reads +4.85 % on ff_hot sample 4 and +4.43 % at
+reltol=1e-6, and the row is met. The edge charge is still about four points
+of the five that the rows allow at ff_hot.
+
 3. Cost of sign-off
 ===================
 
@@ -963,3 +969,122 @@ spread is larger than the margin to 500. The savings still open
 are one ngspice process for the search, the shipped state and the trains of
 a trim run (about 2.5 CPU-minutes), and short gmin steps in the code-8 train
 once pulse8_abs_dn has margin (about 3 CPU-minutes).
+
+6.9 Step control of the pulse trains
+------------------------------------
+
+The charge of a single 5 ns pulse at code 8 depends on the step control far
+more than the figures above showed. The code-8 train of the trim bench ran
+at reltol=1e-4 with ngspice's trtol of 7 and a 0.5 ns largest step. Run
+again with the same die and deck and only the tolerances changed (tt sample
+1, code-8 train alone), the UP and DN pulses read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step control
+     - Newton steps
+     - UP pulse
+     - DN pulse
+   * - trtol 7, largest step 0.5 ns (former)
+     - 6681
+     - 50.311 fC
+     - -50.936 fC
+   * - trtol 7, largest step 2 ns
+     - 4822
+     - 50.352 fC
+     - -50.897 fC
+   * - trtol 3, largest step 5 ns (now)
+     - 4979
+     - 50.166 fC
+     - -50.783 fC
+   * - trtol 2, largest step 5 ns
+     - 5529
+     - 50.112 fC
+     - -50.730 fC
+   * - trtol 1, largest step 5 ns
+     - 6450
+     - 50.061 fC
+     - -50.660 fC
+   * - reltol=1e-5, largest step 0.5 ns
+     - 9810
+     - 50.041 fC
+     - -50.644 fC
+   * - reltol=1e-6, largest step 2 ns
+     - 13657
+     - 49.979 fC
+     - -50.581 fC
+
+All but the first two rows use short gmin steps on the operating point,
+which move the pulses by under 1e-5 of themselves at these tolerances
+(-50.7827 fC against -50.7826 fC at trtol 3). The pulses converge as the
+local truncation error tightens, and a tighter Newton tolerance alone does
+not move them, so the local error of the steps about the edges sets them.
+The former control read both pulses about 0.7 % large, and the 0.04 to 0.09
+points by which the iteration limit, the matrix order or a 2 ns largest step
+moved them (notes 3.4, 4.2 and 6.1) were changes of that error. At trtol 3
+the local error, not the largest step, sets the step between pulses, so the
+largest step is 5 ns. Both trains of the trim bench and the trains at 85 C
+now run that way (swale/trim.py, TRAIN_OPTIONS). The code-8 train takes 25 %
+fewer Newton steps, the code-255 train 14 % fewer (1534 against 1792) and the
+two trains at 85 C of ss_cold sample 1 24 % fewer (4459 against 5908).
+
+On the worst dies of each corner, run at reltol=1e-6 with a 2 ns largest
+step as the reference, every pulse figure moved towards the reference, so
+the new figure is the better one:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - Figure
+     - Former
+     - Now
+     - reltol=1e-6
+   * - tt 1
+     - up8_abs_pct / dn8_abs_pct
+     - +0.62 / +1.87
+     - +0.33 / +1.57
+     - -0.04 / +1.16
+   * - ss_cold 1
+     - up8_abs_pct / dn8_abs_pct
+     - -2.85 / -1.36
+     - -2.92 / -1.43
+     - -3.04 / -1.58
+   * - ss_cold 2
+     - up8_abs_pct / dn8_abs_pct
+     - -1.46 / -3.24
+     - -1.55 / -3.32
+     - -1.64 / -3.43
+   * - ff_hot 4
+     - up8_abs_pct / dn8_abs_pct
+     - +4.36 / +5.09
+     - +4.04 / +4.85
+     - +3.63 / +4.43
+   * - ff_hot 5
+     - up8_abs_pct / dn8_abs_pct
+     - +4.80 / +2.80
+     - +4.49 / +2.62
+     - +4.09 / +2.16
+
+Every other figure of the trains moved by under a tenth of its row's margin
+on the first two samples of tt and ss_cold and all five of ff_hot: net8_pct
+by up to 0.03 points (0.19), net255_pct by up to 0.002 points (0.084),
+servo8_mv by up to 0.009 mV (4.8 mV), and at 85 C net8_hot_pct by 0.022
+points (0.21), net255_hot_pct by 0.0005 points (0.08) and servo8_hot_mv by
+0.004 mV, on a row that misses by 22 mV. The operating points, the trims and
+every full-scale figure are the same in all six printed digits.
+
+pulse8_abs_dn at ff_hot sample 4 now reads +4.85 %, and +4.43 % at the
+reference, so the miss of section 2 came from the step control and the row is
+met. The figure still reads about 0.4 points large, on the safe side of a
+positive limit.
+
+The pulse8 bench measures the same kind of pulse, against the DC code-8
+current, with a 1 ns largest step. At ff_hot its error read 2.77 % (4758
+Newton steps), 2.46 % with trtol=3 and a 5 ns largest step (4115), and 2.06 %
+at reltol=1e-6 with a 2 ns largest step (10199), with the DC current the same
+in six digits. At tt the UP error read 1.34 %, 1.12 % and 0.70 % in the same
+three runs, and at ss_cold -0.31 %, -0.41 % and -0.52 %, so it too moves
+towards the reference at every corner. It now runs at trtol=3 with a 5 ns
+largest step.

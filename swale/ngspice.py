@@ -22,8 +22,6 @@ FALLBACK = "transient op started"
 # taken, in place of ngspice's 50, and the cold operating points of the pump
 # then take about 40 % fewer iterations and land on the same node voltages
 # (10 and 20 are slower). Transients whose figures stay the same use it too.
-# The code-8 train of the trim bench keeps the default, because its starting
-# point moved within tolerance and its single pulses with it.
 SHORT_GMIN_STEPS = "option itl2=15"
 IC = re.compile(r"^\.ic\s+v\(([^)\s]+)\)\s*=\s*(\S+)\s*$")
 

@@ -12,9 +12,9 @@ codes 255 and 8.
 
 The operating points of the search, the held points and the shipped state
 run in decks of their own with short gmin steps. The trains of each
-temperature run in one ngspice process, the code-8 train first with the
-default iteration limits and then the code-255 train with short gmin
-steps."""
+temperature run in one ngspice process, the code-8 train first and then the
+code-255 train, with short gmin steps and a step control that the local
+truncation error sets."""
 
 import os
 import sys
@@ -308,13 +308,22 @@ SINGLE_UP, SINGLE_DOWN = 400, 500
 # same sources.
 PAIR_255, STOP_255 = 20, 120
 
+# The charge of a single pulse converges as the local truncation error
+# tightens. On tt sample 1 the code-8 UP pulse read 50.311 fC with ngspice's
+# trtol of 7 and a 0.5 ns largest step, 50.041 fC at reltol=1e-5 and 49.979 fC
+# at reltol=1e-6. With trtol=3 the local error sets the step between pulses,
+# so the largest step can be 5 ns: the pulse reads 50.166 fC, nearer the
+# converged charge, in a quarter fewer Newton steps (design notes 6.9). The
+# short gmin steps move the pulses by under 1e-5 of themselves at this step
+# control.
+TRAIN_OPTIONS = f"{ngspice.SHORT_GMIN_STEPS} trtol=3"
+LARGEST_STEP_NS = 5
+
 # Both trains of a temperature share one ngspice process, the code-8 train
-# first, so that its deck and its matrix are exactly those of a run of its
-# own. Short gmin steps leave the code-255 train the same to ten digits, but
-# move the single pulses at code 8 by up to 0.09 points, so they are set
-# between the two. Each measure prints its value with six digits, so the
-# full value is printed again under a name of its own.
-TRAIN = """tran 0.5n {stop}n
+# first, so that its matrix is that of a run of its own. Each measure prints
+# its value with six digits, so the full value is printed again under a name
+# of its own.
+TRAIN = """tran 0.5n {stop}n 0 {largest}n
 let id = {current}
 meas tran net_pair{code} integ id from={start}n to={end}n
 meas tran nctl_end{code} find v(nctl) at={end}n
@@ -350,12 +359,12 @@ def trains_text(settings, fstrim, baltrim, temp):
     down = PAIRS_8 + ([SINGLE_DOWN] if single else [])
     stop = SINGLE_DOWN + 100 if single else PAIRS_8[-1] + 100
     singles = SINGLE.format(up=SINGLE_UP - 5, down=SINGLE_DOWN - 5, stop=SINGLE_DOWN + 95) if single else ""
-    control = TRAIN.format(code=8, stop=stop, start=PAIRS_8[-1] - 5, end=PAIRS_8[-1] + 95, single=singles,
-                           current=UP_CURRENT)
-    control += ngspice.SHORT_GMIN_STEPS + "\n"
+    control = TRAIN_OPTIONS + "\n"
+    control += TRAIN.format(code=8, stop=stop, largest=LARGEST_STEP_NS, start=PAIRS_8[-1] - 5,
+                            end=PAIRS_8[-1] + 95, single=singles, current=UP_CURRENT)
     control += "".join(f"alter vcode{bit} dc={vdd:g}\n" for bit in range(8))
-    control += TRAIN.format(code=FULL, stop=STOP_255, start=PAIR_255 - 5, end=PAIR_255 + 95, single="",
-                            current=UP_CURRENT)
+    control += TRAIN.format(code=FULL, stop=STOP_255, largest=LARGEST_STEP_NS, start=PAIR_255 - 5,
+                            end=PAIR_255 + 95, single="", current=UP_CURRENT)
     return TRAIN_DECK.format(title="pulse trains at codes 8 and 255", header=settings["header"],
                              netlist=settings["netlist"], root=settings["root"], temp=temp, vdd=vdd,
                              iref=settings["iref"], code=8, fstrim=fstrim, baltrim=baltrim,

@@ -197,17 +197,17 @@ def test_the_hot_code_8_train_stops_after_its_pairs(tmp_path):
     figures = trim.measure(settings_for(tmp_path))
     assert "up8_abs_hot_pct" not in figures and "dn8_abs_hot_pct" not in figures
     hot = (tmp_path / "run" / "trains_hot.sp").read_text()
-    assert "tran 0.5n 320n" in hot and "q_up" not in hot
-    assert "tran 0.5n 600n" in (tmp_path / "run" / "trains.sp").read_text()
+    assert "tran 0.5n 320n 0 5n" in hot and "q_up" not in hot
+    assert "tran 0.5n 600n 0 5n" in (tmp_path / "run" / "trains.sp").read_text()
 
 
-def test_the_code_8_train_runs_first_with_the_default_limits(tmp_path):
+def test_the_code_8_train_runs_first_with_the_train_step_control(tmp_path):
     trim.measure(settings_for(tmp_path))
     text = (tmp_path / "run" / "trains.sp").read_text()
     control = text[text.index(".control"):]
     assert "code=8 " in text
-    assert control.index("tran 0.5n 600n") < control.index("option itl2=15") < control.index("alter vcode7")
-    assert control.index("alter vcode7") < control.index("tran 0.5n 120n")
+    assert control.index("option itl2=15 trtol=3") < control.index("tran 0.5n 600n 0 5n")
+    assert control.index("tran 0.5n 600n 0 5n") < control.index("alter vcode7") < control.index("tran 0.5n 120n 0 5n")
 
 
 def test_missing_environment_fails():
