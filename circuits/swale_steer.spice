@@ -72,16 +72,32 @@ xsb   nd   rep  tail vdd sg13_hv_pmos w=20u l=1u ng=2
 
 * Between pulses no source reaches the virtual grounds, so a trickle of
 * +-0.5 uA a side, fixed and independent of the code, keeps the servo closed at
-* every code and in the operating point. Tails of 1 uA from vpc, sinks of
-* 0.5 uA from ib.
+* every code and in the operating point. Each tail mirrors a diode fed by two
+* copies of the sink, so it carries twice its sink at every corner and the
+* trickle pair balances with nctl on rep. Tails biased from vpc fell into
+* triode and held nctl 120 mV below rep at ss, 3.0 V, 85 C.
+
+* tail reference, two sink copies into a PMOS diode
+xrkr1 skr1 vss  vss rppd w=0.5u l=783u
+xkr1  vtd  ib   skr1 vss sg13_hv_nmos w=1u l=76u
+xrkr2 skr2 vss  vss rppd w=0.5u l=783u
+xkr2  vtd  ib   skr2 vss sg13_hv_nmos w=1u l=76u
+xrtd  vdd  std  vss rppd w=0.5u l=391u
+xptd  vtd  vtd  std vdd sg13_hv_pmos w=10u l=4u
+
+* The tails run in weak inversion, where 0.13 to 0.18 V saturates them, and
+* keep 0.32 V more than that at ss, 3.0 V, -40 C. Each pair has its own well
+* on its tail, which takes the body effect out of its gate-source drop.
 xrtp  vdd  stp  vss rppd w=0.5u l=391u
-xptp  tlp  vpc  stp vdd sg13_hv_pmos w=1u l=15u
-xtap  vgp  nctl tlp vdd sg13_hv_pmos w=2u l=4u
-xtbp  vss  rep  tlp vdd sg13_hv_pmos w=2u l=4u
+xptp  tlp  vtd  stp vdd sg13_hv_pmos w=10u l=4u
+xtap  vgp  nctl tlp tlp sg13_hv_pmos w=10u l=4u
+xtbp  vss  rep  tlp tlp sg13_hv_pmos w=10u l=4u
 xrtn  vdd  stn  vss rppd w=0.5u l=391u
-xptn  tln  vpc  stn vdd sg13_hv_pmos w=1u l=15u
-xtan  vgn  nctl tln vdd sg13_hv_pmos w=2u l=4u
-xtbn  vss  rep  tln vdd sg13_hv_pmos w=2u l=4u
+xptn  tln  vtd  stn vdd sg13_hv_pmos w=10u l=4u
+xtan  vgn  nctl tln tln sg13_hv_pmos w=10u l=4u
+xtbn  vss  rep  tln tln sg13_hv_pmos w=10u l=4u
+
+* sinks
 xrkp  skp  vss  vss rppd w=0.5u l=783u
 xkp   vgp  ib   skp vss sg13_hv_nmos w=1u l=76u
 xrkn  skn  vss  vss rppd w=0.5u l=783u
@@ -126,6 +142,10 @@ xn2c  nn2  ib   dn2 vss sg13_hv_nmos w=72u l=1u ng=4
 * Dummies of 5/6 the switch width on the output side take back part of the
 * edge charge. They began at half size, and 20 um lowered the code-8 pulse
 * excess at ff_hot by 0.15 points where 16 um gave 0.09.
+* The channel charge of the NMOS switches counts against that of the PMOS
+* switches in the differential pulse. At 9 um in place of 6 um the code-8
+* pulse reads +0.4 % at ff_hot and -1.8 % at ss_cold, where it read +2.4 %
+* and -0.4 %, which centres the pulse over the corners.
 
 * P1: vgp on UP, else rep
 xsp1o vgp  upc  np1 vdd sg13_hv_pmos w=24u l=0.5u ng=2
@@ -136,13 +156,13 @@ xsp2o vgn  dnc  np2 vdd sg13_hv_pmos w=24u l=0.5u ng=2
 xsp2r rep  dnt  np2 vdd sg13_hv_pmos w=24u l=0.5u ng=2
 xdp2  vgn  dnt  vgn vdd sg13_hv_pmos w=20u l=0.5u
 * N1: vgp on DN, else rep
-xsn1o vgp  dnt  nn1 vss sg13_hv_nmos w=6u l=0.5u
-xsn1r rep  dnc  nn1 vss sg13_hv_nmos w=6u l=0.5u
-xdn1  vgp  dnc  vgp vss sg13_hv_nmos w=5u l=0.5u
+xsn1o vgp  dnt  nn1 vss sg13_hv_nmos w=9u l=0.5u
+xsn1r rep  dnc  nn1 vss sg13_hv_nmos w=9u l=0.5u
+xdn1  vgp  dnc  vgp vss sg13_hv_nmos w=7.5u l=0.5u
 * N2: vgn on UP, else rep
-xsn2o vgn  upt  nn2 vss sg13_hv_nmos w=6u l=0.5u
-xsn2r rep  upc  nn2 vss sg13_hv_nmos w=6u l=0.5u
-xdn2  vgn  upc  vgn vss sg13_hv_nmos w=5u l=0.5u
+xsn2o vgn  upt  nn2 vss sg13_hv_nmos w=9u l=0.5u
+xsn2r rep  upc  nn2 vss sg13_hv_nmos w=9u l=0.5u
+xdn2  vgn  upc  vgn vss sg13_hv_nmos w=7.5u l=0.5u
 
 * ==============================================================================
 * UP and DN drivers

@@ -2,6 +2,7 @@
 # replica_loop.py  replica buffer loop gain, offset and settling
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import re
 import sys
@@ -10,10 +11,14 @@ from pathlib import Path
 from swale import ngspice, settle
 
 START          = "start.ic"
+WALK           = "walk.ic"
+HOT_C          = 85
+WALK_STEP_C    = 5
 TIGHT_RELTOL   = "1e-6"
 DEFAULT_RELTOL = "1e-3"
 SAME_POINT_MV  = 0.01
 RELTOL         = re.compile(r"^\s*\.options?\b.*?\breltol\s*=\s*([^\s,]+)", re.IGNORECASE | re.MULTILINE)
+TEMP           = re.compile(r"^\s*\.temp\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 # vgx is joined only to voltage sources, so KLU has no diagonal entry for it
 # and a nodeset there stops ngspice. vhold holds it anyway.
@@ -111,6 +116,20 @@ let rep_offset_mv = (v(rep) - v(vcm))*1e3
 echo "rep_offset_mv = $&rep_offset_mv"
 """
 
+# At sf and fs, -40 C and 3.0 V, gmin and source stepping from cold both miss
+# the nominal point, and so does an op from the nodesets of a 27 C point. From
+# cold at 85 C each of those dies converges, so where the cold start takes the
+# transient fallback, a dc sweep walks the point down from there to the corner
+# and a fresh op starts from its last step. A second op in one run starts cold
+# again, so only a dc sweep carries the point from one temperature to the next.
+WALK_CONTROL = """\
+dc temp {hot} {temp} {step}
+let last = length(v(rep)) - 1
+let walk_offset_mv = (v(rep)[last] - v(vcm)[last])*1e3
+echo "walk_offset_mv = $&walk_offset_mv"
+wrnodev {file}
+"""
+
 # Each case is followed by a 5 us transient from its operating point, and the
 # drift of every node over it shows that the point is a settled one. Newton
 # stops within reltol, which at 1e-4 leaves xrep.x up to 60 uV off its settled
@@ -172,6 +191,20 @@ def header_reltol(text):
     return found[-1] if found else DEFAULT_RELTOL
 
 
+def header_temp(text):
+    """The temperature in C that the model header's last .temp sets."""
+    found = TEMP.findall(text)
+    if not found:
+        raise ngspice.SimulationError("the model header sets no .temp")
+    try:
+        temp = float(found[-1])
+    except ValueError:
+        raise ngspice.SimulationError(f"the model header sets .temp {found[-1]}") from None
+    if not math.isfinite(temp):
+        raise ngspice.SimulationError(f"the model header sets .temp {found[-1]}")
+    return temp
+
+
 # ==============================================================================
 # Runs
 # ==============================================================================
@@ -182,14 +215,43 @@ def header_reltol(text):
 # to every analysis of the second run as .nodeset.
 
 def start(settings):
-    """Nominal operating point from cold; returns its nodesets and REP offset."""
-    values = ngspice.run(deck(settings, COLD_NODESETS, START_CONTROL), settings["folder"], "replica_start")
-    return start_nodesets(settings["folder"]), values["rep_offset_mv"]
+    """Nominal operating point, from cold or else walked down from HOT_C; returns its nodesets and REP offset."""
+    folder = settings["folder"]
+    try:
+        values = ngspice.run(deck(settings, COLD_NODESETS, START_CONTROL), folder, "replica_start")
+    except ngspice.SimulationError:
+        if not fell_back(folder / "replica_start.log"):
+            raise
+        values = walk(settings)
+    return start_nodesets(folder), values["rep_offset_mv"]
 
 
-def start_nodesets(folder):
+def walk(settings):
+    """The nominal point from the last step of a walk down from HOT_C; returns the printed figures."""
+    folder = settings["folder"]
+    control = walk_control(header_temp(Path(settings["header"]).read_text()))
+    ngspice.run(deck(settings, COLD_NODESETS, control), folder, "replica_walk")
+    return ngspice.run(deck(settings, start_nodesets(folder, WALK), START_CONTROL), folder, "replica_restart")
+
+
+def walk_control(temp):
+    """A dc sweep from HOT_C down to temp in equal steps of at most WALK_STEP_C."""
+    if temp >= HOT_C:
+        raise ngspice.SimulationError(f"the cold start fell back, and a corner at {temp:g} C is not below {HOT_C} C "
+                                      "to walk down to")
+    steps = math.ceil((HOT_C - temp) / WALK_STEP_C)
+    return WALK_CONTROL.format(hot=HOT_C, temp=f"{temp:g}", step=repr((temp - HOT_C) / steps), file=WALK)
+
+
+def fell_back(log):
+    """Whether an ngspice log shows the transient fallback; a missing log shows none."""
+    log = Path(log)
+    return log.is_file() and ngspice.FALLBACK in log.read_text().lower()
+
+
+def start_nodesets(folder, name=START):
     held = tuple(f".nodeset v({node})=" for node in SOURCE_ONLY)
-    lines = ngspice.warm_nodesets(folder / START).splitlines()
+    lines = ngspice.warm_nodesets(folder / name).splitlines()
     return "\n".join(line for line in lines if not line.startswith(held))
 
 

@@ -53,6 +53,24 @@ def test_reltol_comes_from_the_header():
     assert replica_loop.header_reltol(".options klu\n") == replica_loop.DEFAULT_RELTOL
 
 
+def test_temperature_comes_from_the_header():
+    assert replica_loop.header_temp("* sf_cold_lowv\n.temp 27\n.temp -40\n.param vdd=3.0\n") == -40
+
+
+@pytest.mark.parametrize("text", [".option seed=1 reltol=1e-4\n", ".temp -40C\n", ".temp nan\n"])
+def test_missing_or_garbled_temperature_fails(text):
+    with pytest.raises(ngspice.SimulationError):
+        replica_loop.header_temp(text)
+
+
+def test_walk_steps_down_to_the_corner():
+    assert replica_loop.walk_control(-40).startswith("dc temp 85 -40 -5.0\n")
+    assert replica_loop.walk_control(-37).startswith("dc temp 85 -37 -4.88\n")
+    assert f"wrnodev {replica_loop.WALK}" in replica_loop.walk_control(27)
+    with pytest.raises(ngspice.SimulationError):
+        replica_loop.walk_control(85)
+
+
 # ==============================================================================
 # Hand-over
 # ==============================================================================
@@ -74,6 +92,49 @@ def test_garbled_wrnodev_fails(tmp_path, text):
 def test_missing_wrnodev_fails(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         replica_loop.start_nodesets(tmp_path)
+
+
+def fake_run(calls, first_log):
+    """An ngspice.run that writes what the decks ask for and fails the cold start with first_log."""
+    def run(text, folder, name):
+        calls.append((name, text))
+        (folder / f"{name}.log").write_text(first_log if name == "replica_start" else "")
+        if name == "replica_start" and first_log:
+            raise ngspice.SimulationError("replica_start failed")
+        for file in (replica_loop.START, replica_loop.WALK):
+            if f"wrnodev {file}" in text:
+                (folder / file).write_text(WRNODEV)
+        return {"rep_offset_mv": -0.0337919}
+    return run
+
+
+def test_only_a_fallback_starts_the_walk(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(".temp -40\n")
+    settings = SETTINGS | {"folder": tmp_path, "header": tmp_path / "header.spice"}
+    calls, log = [], "Note: Starting source stepping\nNote: Transient op started\n"
+    monkeypatch.setattr(ngspice, "run", fake_run(calls, log))
+    nodesets, offset = replica_loop.start(settings)
+    assert [name for name, _ in calls] == ["replica_start", "replica_walk", "replica_restart"]
+    assert "dc temp 85 -40 -5.0" in calls[1][1]
+    assert ".nodeset v(xrep.x)=2.16627" in calls[2][1] and ".nodeset v(vgx)" not in calls[2][1]
+    assert nodesets.splitlines()[-1] == ".nodeset v(xrep.x)=2.16627" and offset == -0.0337919
+
+
+@pytest.mark.parametrize("log", ["", "Error: no such vector rep\n"])
+def test_no_walk_without_a_fallback(tmp_path, monkeypatch, log):
+    settings = SETTINGS | {"folder": tmp_path}
+    calls = []
+    monkeypatch.setattr(ngspice, "run", fake_run(calls, log))
+    if log:
+        with pytest.raises(ngspice.SimulationError):
+            replica_loop.start(settings)
+    else:
+        replica_loop.start(settings)
+    assert [name for name, _ in calls] == ["replica_start"]
+
+
+def test_missing_log_shows_no_fallback(tmp_path):
+    assert not replica_loop.fell_back(tmp_path / "replica_start.log")
 
 
 def test_both_runs_must_find_the_same_nominal_point():
