@@ -14,11 +14,12 @@ startup: whole circuit from a supply ramp
 vdd   vdd 0 pwl(0 0 1u {vdd})
 iiref vdd iref pwl(0 0 1u {iref})
 
-* Time-step pacing on the ramp. The corners of this 50-pulse train hold the
-* step to 10 ns until 1 us. At sf_cold_lowv a 40 ns step near 0.5 V sends
-* Newton to hundreds of volts, PSP103 returns NaN and every retry starts
-* from it, so the run stops with a time step too small.
-vpace pace 0 pulse(0 1 0 10n 10n 0 20n 50)
+* Time-step pacing on the ramp. The corners of this 100-pulse train hold the
+* step to 5 ns until 1 us. At -40 C a 40 ns step near 0.5 V sends Newton to
+* hundreds of volts, PSP103 returns NaN and every retry starts from it, so
+* the run stops with a time step too small. 10 ns was too long for one
+* sample at ss, 3.0 V, -40 C with best-case passives.
+vpace pace 0 pulse(0 1 0 5n 5n 0 10n 100)
 rpace pace 0 1meg
 
 * Static pins. They come from level shifters on vdd, so a high pin ramps with
