@@ -273,6 +273,171 @@ moves the DAC's reference loop and also falls back, so the trim changes only
 once, in the last row, where all four legs are on and the drain currents of
 the base and the legs are read.
 
+1.23 Input servo off centre at ss, 3.0 V, 85 C
+-----------------------------------------------
+
+At code 8 the input servo sat 117 mV to 122 mV from REP at ss, 3.0 V, 85 C
+on all five samples, against the 100 mV of servo_margin_8_ss_hot. Between
+pulses the trickle is the servo's only path into the virtual grounds, and
+the trains start from the idle point and move nctl by about 0.24 mV a cycle,
+so the row read the trickle's DC balance. Each trickle tail took its gate
+from vpc, the cascode bias, and so needed 0.6 V to 0.76 V across it, while
+its drain sits one PMOS gate-source drop above the virtual grounds. It got
+0.25 V to 0.55 V and was in triode at every corner, giving 0.66 uA of its
+1 uA at ss, 85 C, against 0.47 uA of 0.5 uA in the sink. The trickle pair,
+in moderate inversion, then had to send 71 % of its tail to the virtual
+ground, which took nctl 120 mV below REP and left the main servo pair at
+92 % / 8 %.
+
+Each tail now mirrors a PMOS diode fed by two copies of the sink (same
+device, same rppd, gate on ib), so the tail carries twice its sink at every
+corner by construction. Tails and diode are 10/4 um with the former 0.2 V of
+rppd, in weak inversion. The trickle pairs are 10/4 um in place of 2/4 um,
+each pair in its own well tied to its tail, which takes the body effect and
+most of the overdrive out of the tail node's drop. The operating point at
+code 8 with both switches idle (nominal die, fstrim 8, baltrim 8, decks
+outside the project) is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - nctl - REP, before
+     - nctl - REP, after
+     - Tail current, after
+     - Tail VSD against saturation, after
+   * - tt, 3.3 V, 27 C
+     - -49.6 mV
+     - -0.32 mV
+     - 0.95 uA
+     - 0.72 V against 0.16 V
+   * - ss, 3.0 V, 85 C
+     - -118.9 mV
+     - -0.39 mV
+     - 0.93 uA
+     - 0.57 V against 0.18 V
+   * - ss, 3.0 V, -40 C
+     - -72.6 mV
+     - -0.31 mV
+     - 0.89 uA
+     - 0.45 V against 0.13 V
+   * - ff, 3.6 V, 85 C
+     - -33.8 mV
+     - -0.32 mV
+     - 1.00 uA
+     - 0.99 V against 0.18 V
+   * - sf / fs, 3.0 V, -40 C
+     - -45.9 mV / -60.9 mV
+     - -0.28 mV / -0.30 mV
+     - 0.89 uA
+     - 0.55 V / 0.50 V against 0.13 V
+   * - ff, 3.0 V, 85 C
+     - -85.2 mV
+     - -0.35 mV
+     - 1.00 uA
+     - 0.70 V against 0.18 V
+
+The main servo pair now splits its tail about evenly when idle (0.51 uA and
+0.49 uA at tt, code 8, where it was 0.76 uA and 0.24 uA). The idle noise at
+tt, code 255, every switch idle, rose from 0.166 pA/rtHz to 0.208 pA/rtHz at
+1 MHz, because the tails now run at their full current in weak inversion.
+The reference's noise is common to both tails and cancels in i_d. With both
+switches on the noise moved from 3.936 pA/rtHz to 3.938 pA/rtHz (.noise,
+decks outside the project).
+
+Centring the servo raised the N mirror by 1.7 % to 2.6 % of the code-8
+current, which the off-centre servo had been taking away. The code-8 pulses
+of the trim bench then rose by about one point, and pulse8_abs_up read
++5.54 % at ff_hot. Section 2 gives the fifth attempt on that edge charge.
+
+1.24 Start-up bench pins above the supply
+-----------------------------------------
+
+Start-up at sf, 3.0 V, -40 C stopped at 165 ns with a time step too small,
+on the nominal die and sample 1. The bench held every code and trim pin at
+the full supply from t = 0 while the supply ramped from zero over 1 us,
+which no level shifter on that supply can do, and each pin drove a bare gate
+through 1 kohm. The pins now ramp with vdd through their 1 kohm, and each
+carries 45 fF of route from swale_ctrl (about 300 um at 0.15 fF/um).
+
+With the pins alone, mismatch samples 1 and 2 still stopped at about 165 ns.
+The node named in the error is only the first unknown of the matrix (code0
+with the former pins, iref with the new ones). On the first 40 ns step past
+165 ns, with vdd near 0.5 V and the bias and trim inverters waking at
+-40 C, Newton ran outn to -346 V and the source of xota.xpcn to 1.6 kV, the
+PSP model returned NaN, and every shorter retry started from it. A train of
+pulses in the bench now puts a breakpoint every 5 ns until the ramp ends. A
+10 ns spacing moved settle_us by at most 2.6 ns and the common-mode errors
+by at most 0.2 uV at tt, ss_cold and ff_hot on the same netlist, but sample 1
+at ss, 3.0 V, -40 C with best-case passives then stopped at 198 ns in the
+same way. A 10 ns largest step over the whole run also passes, at about
+2.5 times the run time, where the 5 ns spacing costs about 1 %.
+
+1.25 Cold operating point of the replica loop bench
+---------------------------------------------------
+
+At sf and fs, 3.0 V, -40 C, the replica_loop deck reached its operating point
+only through ngspice's transient fallback, which the bench refuses, so the
+replica loop had no figure at those crossings. Gmin and source stepping from
+cold failed there, and so did nodesets from a point at 27 C, an itl2 of 15, a
+larger gmin, itl1=1000 and 20 source steps. From cold at 85 C every one of
+those dies converges. Where the cold start falls back, swale/replica_loop.py
+now sweeps the temperature from 85 C down to the corner in steps of at most
+5 C, writes the last point, and starts a fresh operating point from it as
+nodesets. The point is carried by a .dc sweep because a second op in one
+ngspice run starts from cold again. The walk and the restart still refuse
+the fallback. Where the cold start converges, the output is the same as
+before to every digit. A walked die costs about 40 s more. With the trickle
+reference of note 1.23 the nominal die at tt walks too.
+
+1.26 Figures moved by notes 1.23 to 1.25
+----------------------------------------
+
+The clean-clone run of commit f6c3948 is compared below with the run of
+commit b7680c0 (pulse8_abs_dn from the run of 6724da0), for every row whose
+worst figure moved by more than a tenth of its former margin. The new
+reference devices in the steering cell shift the mismatch draws of the
+devices after them, so every mismatch sample is a new die, and part of each
+sampled move comes from that.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - Before
+     - After
+     - Cause
+   * - servo_margin_8 / servo_margin_8_ss_hot (100 mV)
+     - 75.0 mV / 122.3 mV
+     - 1.9 mV / 1.5 mV
+     - trickle tails mirror their sinks (note 1.23)
+   * - pulse8_abs_up / pulse8_abs_dn (+-5 %)
+     - +4.80 % / +4.85 %
+     - +3.44 % / -2.85 %
+     - centred servo, then 9 um NMOS switches (section 2, attempt 5)
+   * - pulse_up_8 / pulse_dn_8 (+-5 %)
+     - +2.77 % / +2.77 % (ff_hot)
+     - -1.85 % / -1.85 % (ss_cold)
+     - 9 um NMOS switches
+   * - balance_8 / balance_8_ss_hot (3 %)
+     - 1.27 % / 0.93 %
+     - 0.93 % / 0.65 %
+     - centred servo, new dies
+   * - balance_255 (1 %)
+     - 0.16 %
+     - 0.34 % (ss_cold sample 3)
+     - new dies; the held points that set the balance trim are unchanged in method
+   * - transfer_typical (+-5 %)
+     - -1.32 %
+     - -0.87 %
+     - centred servo and 9 um NMOS switches, not run apart
+
+Every other row moved by less than a tenth of its margin. The model's
+largest trimmed error over codes 8 to 255 on the nominal die rose from
+0.62 % to 1.11 % at ff_hot and fell from 0.92 % to 0.50 % at ss_cold, because
+the centred servo raises the code-8 current of the N side. No row reads that
+figure.
+
 2. Open points
 ==============
 
@@ -285,7 +450,7 @@ absorbs. The gate swing of 3.3 V on the switches couples into the steering
 nodes, which jump by about 150 mV at both edges of a pulse and empty into
 whichever switch conducts. The absolute charge of a code-8 pulse after the
 full-scale trim (pulse8_abs_up and pulse8_abs_dn) missed 5 % at ff_hot with
-30 um switches, by up to 7.3 % in the worst of five samples. Three attempts
+30 um switches, by up to 7.3 % in the worst of five samples. The attempts
 are recorded here:
 
 1. Separate gate drivers for the PMOS and NMOS switches, each fast in its
@@ -316,6 +481,54 @@ truncation error of their step control (note 6.9). With the step control of
 note 6.9, pulse8_abs_dn reads +4.85 % on ff_hot sample 4 and +4.43 % at
 reltol=1e-6, and the row is met. The edge charge is still about four points
 of the five that the rows allow at ff_hot.
+
+The centred input servo of note 1.23 removed a bias that had held the N
+mirror 1.7 % to 2.6 % low at code 8, and pulse8_abs_up then read +5.54 % on
+ff_hot sample 4. The new reference devices shift the mismatch draws of every
+device after them, so the samples are new dies. With the reference placed
+last in the steering cell, which keeps most draws, ff_hot sample 4 read
++4.95 % / +5.65 %, so the miss was the design's. A fifth attempt followed.
+
+5. The drive lines were given ideal rails in a deck outside the project, to
+   find where the excess comes from. At ff_hot the single pulse of the
+   pulse8 bench read +2.42 % against its DC current. With 0.5 V taken off
+   the high level of every drive line it read +5.88 %, with 0.5 V taken off
+   the low level -2.65 %, and with both +0.03 %. The high level sets the
+   on-charge of the NMOS switches and the low level that of the PMOS
+   switches, and the two count against each other in the differential
+   pulse. The excess is therefore the difference of the P and N channel
+   charges, which the dummies cannot return, since each dummy takes back at
+   one edge what it gave at the other. A smaller swing needs two rails
+   within 0.5 V of the supplies that sink and source the drivers' charge,
+   and at ss, 3.0 V, -40 C it takes overdrive from switches that already
+   drop 0.3 V at full scale. The NMOS switches were widened from 6 um to
+   9 um instead, with their dummies at 7.5 um, which adds N channel charge.
+   The pulse8 bench then read as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - NMOS switch width
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 6 um (former)
+     - +1.01 %
+     - -0.44 %
+     - +2.42 %
+   * - 9 um (now)
+     - -0.77 %
+     - -1.85 %
+     - +0.36 %
+   * - 12 um
+     - -2.57 %
+     - -3.33 %
+     - -1.62 %
+
+At 9 um the worst code-8 pulse after trim is +3.44 % (UP, ff_hot sample 4)
+and -2.85 % (DN, ss_cold sample 1), against +4.80 % and +4.85 % before, so
+both rows hold with about 1.5 points of margin. The edge charge still spans
+2.2 points over the corners, and a smaller gate swing would narrow it.
 
 3. Cost of sign-off
 ===================

@@ -360,3 +360,65 @@ table keeps the plan review's numbers of these findings (32 to 37).
      - moderate
      - One call runs the trim bench with the others at all eight crossings.
      - the crossing record in datasheet section 8
+
+
+6. Review of the normal mode's last open row and the cold crossings
+===================================================================
+
+A clean-clone run of the design was green with one row open,
+servo_margin_8_ss_hot, and the crossing record left start-up and the
+replica loop without a figure at the cold sf and fs crossings. The run
+records, the steering netlist and the startup bench were read, startup and
+replica_loop were rerun at sf_cold_lowv, and the servo's operating point
+was read at code 8 at three corners. The table keeps the plan review's
+numbers of these findings (42 to 45).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 34 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Repair
+     - Covering run
+   * - 42
+     - Code 8 at ss, 3.0 V, 85 C: the servo sits 117 mV to 122 mV from REP
+       on every sample, because the trickle tails (gate on vpc) are in
+       triode at every corner and give 0.66 uA of 1 uA at ss, so the
+       trickle pair must send 71 % of its tail to the virtual ground.
+     - serious
+     - Each tail mirrors a diode fed by two copies of its sink and stays
+       saturated with 0.32 V to spare at ss, 3.0 V, -40 C (design notes
+       1.23). The idle noise was read before and after. The centred servo
+       raised the code-8 pulses by about one point, and the NMOS switches
+       went from 6 um to 9 um (design notes 2, attempt 5).
+     - servo_margin_8_ss_hot and servo_margin_8 in the CI run of f6c3948;
+       servo_margin_8 at every crossing of the crossing run (datasheet
+       section 8)
+   * - 43
+     - Start-up at sf, 3.0 V, -40 C stops at 165 ns, because the bench
+       holds the static pins at the full supply while the supply ramps,
+       with no wire load on them.
+     - serious
+     - The pins ramp with the supply through 1 kohm with 45 fF each, and a
+       pulse train holds the step to 10 ns during the ramp, where Newton
+       had diverged to NaN (design notes 1.24).
+     - startup and startup_mismatch at sf_cold_lowv in the crossing run;
+       startup and startup_mismatch in the CI run of f6c3948
+   * - 44
+     - replica_loop at sf and fs, 3.0 V, -40 C finds its cold point only
+       through the transient fallback, which the bench refuses.
+     - moderate
+     - Where the cold start falls back, the point is walked down from 85 C
+       by a .dc temperature sweep and restarted from it (design notes
+       1.25).
+     - replica_stability and replica_op_settled at both cold crossings in
+       the crossing run; tests/test_replica_loop.py
+   * - 45
+     - The README's results named an earlier run and showed pulse8_abs_dn
+       as missed and pending, which signoff/pending no longer listed.
+     - moderate
+     - The README's results and cost tables, the datasheet's figures and
+       signoff/pending come from the clean-clone run of f6c3948.
+     - the README's results table

@@ -39,36 +39,36 @@ spur.
 
 ## Results
 
-The figures below come from a clean-clone run of `.ci/run` (commit
-b7680c0, with the same figures as the runs of 3a68ef3 and d12caeb), which
-runs `signoff run` on signoff/swale_dac_array.toml and on
-signoff/swale_pump.toml. Every pump bench simulates the drawn DAC unit array
-from its extracted netlist (capacitance only) and the other blocks from their
-schematics. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and
-ff_hot (ff, 3.6 V, 85 C), with fixed-seed mismatch samples where a row has
-them, and the worst value over corners and samples is given. model_fs
-compares the model (swale/model.py) with the transistors; the logic rows come
-from Icarus and from the stock OpenROAD flow. The drawn array was signed off
-(SIGNOFF PASS). The pump ended SIGNOFF OPEN: its two failing rows,
-pulse8_abs_dn and servo_margin_8_ss_hot, stand in signoff/pending.
+The figures below come from a clean-clone run of `.ci/run` on commit
+f6c3948, with an empty HOME and ../shared beside the clone; the commits
+after it change only the documents and the plots. The run calls
+`signoff run` on signoff/swale_dac_array.toml and on
+signoff/swale_pump.toml, and both ended SIGNOFF PASS. Every pump bench
+simulates the drawn DAC unit array from its extracted netlist (capacitance
+only) and the other blocks from their schematics. The corners are tt
+(3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and ff_hot (ff, 3.6 V, 85 C), with
+fixed-seed mismatch samples where a row has them, and the worst value over
+corners and samples is given. model_fs compares the model (swale/model.py)
+with the transistors; the logic rows come from Icarus and from the stock
+OpenROAD flow.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| fs_trimmed, full scale as shipped (both trims set, mean of UP and DN held alone) against 318.75 uA | +-3 % | -0.73 % | ss_cold sample 4, 5 samples a corner | met |
-| fs_trimmed_dac, DAC alone, drawn and extracted array | +-3 % | +0.49 % | ff_hot, 5 samples a corner | met |
-| inl, untrimmed endpoint INL, codes 8 to 255, from the bit currents and the mirror's gain through the model | 1.5 LSB | 0.28 LSB | tt sample 1, 10 samples | met |
-| balance_255, net charge per cycle at code 255 | 1 % | 0.16 % | tt, 5 samples a corner | met |
-| balance_8, net charge per cycle at code 8 | 3 % | 1.27 % | ss_cold, 5 samples a corner | met |
-| pulse_up_8 / pulse_dn_8, 5 ns pulse against the DC code-8 current | +-5 % | +2.77 % / +2.77 % | ff_hot | met |
+| fs_trimmed, full scale as shipped (both trims set, mean of UP and DN held alone) against 318.75 uA | +-3 % | -0.71 % | ss_cold sample 4, 5 samples a corner | met |
+| fs_trimmed_dac, DAC alone, drawn and extracted array | +-3 % | +0.49 % | ff_hot sample 2, 5 samples a corner | met |
+| inl, untrimmed endpoint INL, codes 8 to 255, from the bit currents and the mirror's gain through the model | 1.5 LSB | 0.27 LSB | tt sample 1, 10 samples | met |
+| balance_255, net charge per cycle at code 255 | 1 % | 0.34 % | ss_cold sample 3, 5 samples a corner | met |
+| balance_8, net charge per cycle at code 8 | 3 % | 0.93 % | ss_cold sample 4, 5 samples a corner | met |
+| pulse_up_8 / pulse_dn_8, 5 ns pulse against the DC code-8 current | +-5 % | -1.85 % / -1.85 % | ss_cold | met |
 | ota_phase_margin, OTA in its integrator loop | 60 deg | 85.7 deg | ss_cold | met |
 | ota_dc_gain | 60 dB | 69.6 dB | ss_cold | met |
 | noise, i_d at 1 MHz, code 255, both switches on (.noise estimate) | 15 pA/rtHz | 4.34 pA/rtHz | ff_hot | met |
-| power, whole circuit at code 255 | 11 mW | 8.95 mW | tt | met |
-| model_fs, model against transistors, shipped full scale | +-2 % | -0.011 % | ff_hot | met |
-| transfer_typical, whole circuit, 8 UP pulses at code 128 | +-5 % | -1.32 % | tt | met |
-| gain_flatness, codes 32 to 255 | 3 % | 0.62 % | ff_hot | met |
-| ota_stability, cmfb_stability, servo_stability, replica_stability | 45 deg | 84.3, 62.1, 74.7, 78.9 deg | ff_hot | met |
-| startup, common modes within 50 mV after the supply ramp (nominal die) | 20 us | 1.57 us | ss_cold | met |
+| power, whole circuit at code 255 | 11 mW | 8.97 mW | tt | met |
+| model_fs, model against transistors, shipped full scale | +-2 % | -0.012 % | ff_hot | met |
+| transfer_typical, whole circuit, 8 UP pulses at code 128 | +-5 % | -0.87 % | tt | met |
+| gain_flatness, codes 32 to 255 | 3 % | 0.60 % | ff_hot | met |
+| ota_stability, cmfb_stability, servo_stability, replica_stability | 45 deg | 84.3, 62.1, 74.6, 77.3 deg | ff_hot | met |
+| startup, common modes within 50 mV after the supply ramp (nominal die) | 20 us | 1.58 us | ss_cold | met |
 | logic_bench / logic_reset, failures and unknown outputs in Icarus | 0 / 0 | 0 / 0 | | met |
 | logic_setup_slow / logic_hold_slow, 5 % derate | 0 ns | 2.04 / 0.37 ns | slow | met |
 | logic_setup_fast / logic_hold_fast, 5 % derate | 0 ns | 2.55 / 0.095 ns | fast | met |
@@ -81,21 +81,22 @@ in the table below.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| fs_trimmed_ss_hot | +-3 % | -0.68 % | ss, 3.0 V, 85 C, 5 samples (in the ss_cold runs) | met |
-| balance_255_ss_hot / balance_8_ss_hot | 1 % / 3 % | 0.22 % / 0.93 % | ss, 3.0 V, 85 C, 5 samples (in the ss_cold runs) | met |
-| pulse8_abs_up, code-8 pulse after trim against 10 uA x 5 ns | +-5 % | +4.80 % | ff_hot, 5 samples a corner | met |
-| pulse8_abs_dn | +-5 % | +5.09 % | ff_hot sample 4 | missed (pending) |
-| servo_margin_8, nctl against rep at code 8 | 100 mV | 75.0 mV | ss_cold, 5 samples a corner | met |
-| servo_margin_8_ss_hot, the same at ss, 3.0 V, 85 C | 100 mV | 122.3 mV | sample 1 of the ss_cold runs; all five over | missed (pending) |
+| fs_trimmed_ss_hot | +-3 % | -0.65 % | ss, 3.0 V, 85 C, 5 samples (in the ss_cold runs) | met |
+| balance_255_ss_hot / balance_8_ss_hot | 1 % / 3 % | 0.28 % / 0.65 % | ss, 3.0 V, 85 C, 5 samples (in the ss_cold runs) | met |
+| pulse8_abs_up, code-8 pulse after trim against 10 uA x 5 ns | +-5 % | +3.44 % | ff_hot sample 4, 5 samples a corner | met |
+| pulse8_abs_dn | +-5 % | -2.85 % | ss_cold sample 1, 5 samples a corner | met |
+| servo_margin_8, nctl against rep at code 8 | 100 mV | 1.93 mV | ff_hot sample 5, 5 samples a corner | met |
+| servo_margin_8_ss_hot, the same at ss, 3.0 V, 85 C | 100 mV | 1.47 mV | sample 5 of the ss_cold runs | met |
 | windup_recovery_8, 20 us of UP at code 8, then DN | 30 us | 18.6 us | ff_hot | met |
-| rep_offset_255, REP against VCM in a 10 MHz train at code 255 | 10 mV | 0.18 mV | ss_cold | met |
-| replica_op_settled, node drift after each replica_loop operating point | 100 uV | 0.003 uV | ff_hot | met |
-| startup_mismatch, start-up of two mismatch samples a corner | 20 us | 1.61 us | ss_cold sample 2 | met |
+| rep_offset_255, REP against VCM in a 10 MHz train at code 255 | 10 mV | 0.23 mV | ss_cold | met |
+| replica_op_settled, node drift after each replica_loop operating point | 100 uV | 0.002 uV | ff_hot | met |
+| startup_mismatch, start-up of two mismatch samples a corner | 20 us | 1.64 us | ss_cold sample 2 | met |
 | fs_trimmed_dac_nominal, DAC alone, nominal die (array configuration) | +-3 % | -0.32 % | tt | met |
 
 The full code sweep of the DAC (`make inl-sweep`, outside CI, on the sources
 of commit a85d02c) checks the inl row's model on the same ten samples. Its
-rows are in sweeps/swale_pump_sweeps.toml.
+rows are in sweeps/swale_pump_sweeps.toml. It has not been run again on the
+present steering cell.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -103,19 +104,14 @@ rows are in sweeps/swale_pump_sweeps.toml.
 | inl_superposition, largest difference between the swept INL and the model's | 0.15 LSB | 0.013 LSB | tt sample 2, code 126 | met |
 
 Four planted faults are caught in that run: the swapped steering gates by
-rep_offset_255 (REP 32 mV to 42 mV from VCM), a switch gate of one bit-5
-unit drawn onto the b6 line by LVS of the array, the base leg of the
-full-scale trim drawn 36 um wide in place of 46 um by fs_trimmed_dac_nominal
-(the model then reads fstrim 15 and an untrimmed error near -20 %), and the
-logic's clamp at 7 by logic_bench.
+rep_offset_255, a switch gate of one bit-5 unit drawn onto the b6 line by
+LVS of the array, the base leg of the full-scale trim drawn 36 um wide in
+place of 46 um by fs_trimmed_dac_nominal, and the logic's clamp at 7 by
+logic_bench. signoff/pending lists nothing.
 
-pulse8_abs_dn misses by 0.09 points in one ff_hot sample after four recorded
-attempts (design notes 2), about the numerical scatter of the code-8 pulse
-charges at reltol=1e-4 (design notes 4.2). servo_margin_8_ss_hot was added
-after the crossing run found the servo at 122 mV at ss, 3.0 V, 85 C, and has
-not been worked on yet (datasheet section 8). The crossing run also left the
-replica loop and the start-up transient without a figure at the sf and fs
-cold crossings, which signoff/pending lists.
+Every row of the crossing corners (`make crossings`, datasheet section 8) is
+met as well, on the sources of commit b6ad32e, with start-up run again on
+f6c3948.
 
 ## Set-up and use
 
@@ -130,7 +126,7 @@ is signed off; `SIGNOFF OPEN` means that every failing item stands in
 | `make setup run` | installs the Python packages, draws the DAC unit array and simulates the whole circuit at typical (the loop_gain bench at tt) |
 | `make setup test` | installs the Python packages, runs the pytest tests, draws the array, then `signoff run` on signoff/swale_dac_array.toml and signoff/swale_pump.toml |
 | `make layout` | draws the DAC unit array into build/layout/swale_dac_array.gds with KLayout |
-| `make crossings` | runs the trim bench and each block's shortest bench at the crossing corners outside CI (datasheet section 8), the nominal die and two samples each; 208 runs, 330 CPU-minutes, 67 minutes with 5 jobs on 8 cores |
+| `make crossings` | runs the trim bench and each block's shortest bench at the crossing corners outside CI (datasheet section 8), the nominal die and two samples each; 208 runs, 106 CPU-minutes, 14 minutes with 8 jobs on 8 cores |
 | `make inl-sweep` | sweeps every code of the DAC on the ten inl samples outside CI, prints the swept INL against the model for each sample and redraws the INL plot, also when a row misses; 5 to 7 CPU-minutes a sample, about 20 minutes with 3 jobs |
 | `make plots` | redraws the datasheet plots (loop_gain at tt, the layout, and the model's plots from five samples at ff_hot) |
 
@@ -143,57 +139,44 @@ The sign-off budget is a ratio, because hosts differ in speed by two times
 or more: the user time of `time bash .ci/run` over the figure that
 `../shared/tools/yardstick` prints (the user time of a fixed ngspice run,
 fastest of five), taken right before and right after the run on the same
-idle machine, the smaller one counting. The target is 500, and later work
-may use the room up to 550. Each run below was made from a clean clone with
-an empty HOME, ../shared beside the clone and nothing else on the 8-core
-machine. The savings of design notes 6 took the work from 178.3
-CPU-minutes to between 91.5 and 106.4, and the final benches read 483, 543
-and 521 yardsticks in three runs. Commits b7680c0, f136446 and f7da234
-differ only in the README and the notes, as do 3a68ef3 and d12caeb, so the
-spread of the host alone is about 12 % against a margin of 3 %. In the run of f136446 every
-bench took 15 % to 25 % longer than in the run of b7680c0, while the
-yardstick that counts was only 3 % slower. The host also ran the yardstick 1.9
-times faster than during the run of 8f8bac6 but the unchanged benches only
-1.3 to 1.8 times faster, so the same work now reads about 15 % more
-yardsticks than it did then. The budget of 500 is therefore met in one run
-of the final benches and missed in the other two, and every run is under
-550.
+idle machine, the smaller one counting. The limit is 550. The run of the
+results above was made from a clean clone with an empty HOME, ../shared
+beside the clone and nothing else on the 8-core machine.
 
-| Figure | 8f8bac6 | 6e68317 | 3a68ef3 | d12caeb | b7680c0 | f136446 | f7da234 |
-|---|---|---|---|---|---|---|---|
-| wall time | 27 min 43 s | 16 min 23 s | 14 min 30 s | 13 min 25 s | 13 min 4 s | 15 min 3 s | 13 min 16 s |
-| user time | 178.3 CPU-minutes (10698 s) | 110.7 CPU-minutes (6644 s) | 103.3 CPU-minutes (6195 s) | 95.7 CPU-minutes (5739 s) | 91.5 CPU-minutes (5491 s) | 106.4 CPU-minutes (6382 s) | 93.8 CPU-minutes (5627 s) |
-| yardstick before / after | 21.33 s / 24.33 s | 12.34 s / 12.27 s | 11.85 s / 11.99 s | 11.27 s / 11.09 s | 11.38 s / 12.91 s | 12.51 s / 11.75 s | 11.30 s / 10.80 s |
-| spread of the five yardstick runs before / after | not kept | 12.3 s to 13.0 s / 12.3 s to 14.3 s | 11.8 s to 12.7 s / 12.0 s to 13.5 s | 11.3 s to 12.3 s / 11.1 s to 11.7 s | 11.4 s to 12.4 s / 12.9 s to 16.2 s | 12.5 s to 13.7 s / 11.7 s to 13.9 s | 11.3 s to 12.7 s / 10.8 s to 12.5 s |
-| ratio | 502 | 542 | 523 | 517 | 483 | 543 | 521 |
+| Figure | Run of f6c3948 |
+|---|---|
+| wall time | 11 min 10 s |
+| user time | 77.8 CPU-minutes (4665 s) |
+| yardstick before / after | 10.27 s / 9.86 s |
+| spread of the five yardstick runs before / after | 10.27 s to 12.12 s / 9.86 s to 10.83 s |
+| ratio | 473 |
 
-On a machine with two cores a run of 92 to 106 CPU-minutes takes about 46 to
-53 minutes. The time of each bench below, from the run of b7680c0, was read
-from its run folders by `scripts/bench_times.py`, with eight runs sharing
-eight cores, so it is wall time per run, close to its CPU time. The faults,
-DRC, LVS, extraction and pytest take the rest.
+Earlier runs of the former circuit read between 483 and 543 on the same
+host (design notes 6.8), with a spread of about 12 % from the host alone.
+On a machine with two cores a run of 78 CPU-minutes takes about 40 minutes.
+The time of each bench below, from the same run, was read from its run
+folders by `scripts/bench_times.py`, with eight runs sharing eight cores,
+so it is wall time per run, close to its CPU time. The faults, DRC, LVS,
+extraction and pytest take the rest.
 
-| Bench | Runs | Time per run | Total | In run 8f8bac6 |
-|---|---|---|---|---|
-| trim (the ss_cold runs also at 85 C) | 15 | 2.2 to 4.3 min | 44.4 min | 87.8 min |
-| model | 3 | 2.2 to 3.7 min | 9.5 min | 17.6 min |
-| loop_gain | 3 | 2.2 to 2.4 min | 6.8 min | 12.9 min |
-| startup (nominal and two samples a corner) | 9 | 0.5 to 0.8 min | 5.7 min | 8.6 min |
-| dac_fs (array configuration, with its nominal row) | 16 | 0.2 to 0.4 min | 5.0 min | 11.5 min |
-| dac_inl | 10 | 0.3 to 0.4 min | 3.6 min | 5.6 min |
-| pulse8 | 3 | 1.0 min | 3.0 min | 4.7 min |
-| windup | 3 | 0.9 min | 2.7 min | 7.5 min |
-| replica_loop | 3 | 0.7 min | 2.0 min | 3.6 min |
-| rep_train | 3 | 0.5 to 0.6 min | 1.7 min | 4.8 min |
-| ota_loop, servo_loop, noise, cmfb_loop | 3 each | under 0.4 min | 2.9 min | 6.2 min |
-| ctrl_flow, ctrl_bench | 1 each | 0.9 min, under 1 s | 0.9 min | 1.8 min |
-| power | 1 | 0.7 min | 0.7 min | 2.0 min |
+| Bench | Runs | Time per run | Total |
+|---|---|---|---|
+| trim (the ss_cold runs also at 85 C) | 15 | 1.7 to 3.5 min | 35.4 min |
+| model | 3 | 2.0 to 3.5 min | 8.6 min |
+| loop_gain | 3 | 1.9 to 2.2 min | 6.1 min |
+| startup (nominal and two samples a corner) | 9 | 0.4 to 0.7 min | 4.9 min |
+| dac_fs (array configuration, with its nominal row) | 16 | 0.1 to 0.4 min | 4.0 min |
+| dac_inl | 10 | 0.3 to 0.4 min | 3.4 min |
+| replica_loop | 3 | 0.7 to 1.6 min | 3.3 min |
+| pulse8 | 3 | 0.8 min | 2.4 min |
+| windup | 3 | 0.7 to 0.8 min | 2.3 min |
+| rep_train | 3 | 0.5 min | 1.5 min |
+| ota_loop, servo_loop, noise, cmfb_loop | 3 each | under 0.4 min | 2.7 min |
+| ctrl_flow, ctrl_bench | 1 each | 0.9 min, under 1 s | 0.9 min |
+| power | 1 | 0.6 min | 0.6 min |
 
-The code-8 train of the trim bench is now the largest item, about 1.5
-minutes in each of the 15 runs and 0.9 minutes more at 85 C in the five
-ss_cold runs. Its operating point and time step are held, because its single
-pulses move by up to 0.1 points with either (design notes 4.2 and 6.1) while
-pulse8_abs_dn misses by 0.09 points.
+The replica_loop run at tt is the longest of its three, because its cold
+start falls back and the point is walked down from 85 C (design notes 1.25).
 
 ## Layout of the repository
 
