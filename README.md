@@ -43,11 +43,11 @@ The figures below come from a clean-clone run of `.ci/run` on commit
 8e39886, with an empty HOME and ../shared beside the clone. An earlier run
 of commit f6c3948, whose circuits, benches and tests are the same, gave the
 same figures in every printed digit, and the commits after 8e39886 change
-only this README. The run calls
+only the README and the datasheet's wording. The run calls
 `signoff run` on signoff/swale_dac_array.toml and on
 signoff/swale_pump.toml, and both ended SIGNOFF PASS. Every pump bench
 simulates the drawn DAC unit array from its extracted netlist (capacitance
-only) and the other blocks from their schematics. The corners are tt
+only) and the other blocks that it contains from their schematics. The corners are tt
 (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C) and ff_hot (ff, 3.6 V, 85 C), with
 fixed-seed mismatch samples where a row has them, and the worst value over
 corners and samples is given. model_fs compares the model (swale/model.py)
@@ -85,8 +85,8 @@ in the table below.
 |---|---|---|---|---|
 | fs_trimmed_ss_hot | +-3 % | -0.65 % | ss, 3.0 V, 85 C, 5 samples (in the ss_cold runs) | met |
 | balance_255_ss_hot / balance_8_ss_hot | 1 % / 3 % | 0.28 % / 0.65 % | ss, 3.0 V, 85 C, 5 samples (in the ss_cold runs) | met |
-| pulse8_abs_up, code-8 pulse after trim against 10 uA x 5 ns | +-5 % | +3.44 % | ff_hot sample 4, 5 samples a corner | met |
-| pulse8_abs_dn | +-5 % | -2.85 % | ss_cold sample 1, 5 samples a corner | met |
+| pulse8_abs_up, code-8 pulse after trim against 10 uA x 5 ns, 200 ps edges, virtual grounds held on one node in place of the OTA and loop filter | +-5 % | +3.44 % | ff_hot sample 4, 5 samples a corner | met |
+| pulse8_abs_dn, the same for a DN pulse | +-5 % | -2.85 % | ss_cold sample 1, 5 samples a corner | met |
 | servo_margin_8, nctl against rep at code 8 | 100 mV | 1.93 mV | ff_hot sample 5, 5 samples a corner | met |
 | servo_margin_8_ss_hot, the same at ss, 3.0 V, 85 C | 100 mV | 1.47 mV | sample 5 of the ss_cold runs | met |
 | windup_recovery_8, 20 us of UP at code 8, then DN | 30 us | 18.6 us | ff_hot | met |
