@@ -40,10 +40,10 @@ spur.
 ## Results
 
 The figures below come from a clean-clone run of `.ci/run` on commit
-8e39886, with an empty HOME and ../shared beside the clone. An earlier run
-of commit f6c3948, whose circuits, benches and tests are the same, gave the
-same figures in every printed digit, and the commits after 8e39886 change
-only the README and the datasheet's wording. The run calls
+faaf552, with an empty HOME and ../shared beside the clone. Earlier runs of
+commits f6c3948 and 8e39886, whose circuits, benches and tests are the same,
+gave the same figures in every printed digit, and the commits after faaf552
+change only this README. The run calls
 `signoff run` on signoff/swale_dac_array.toml and on
 signoff/swale_pump.toml, and both ended SIGNOFF PASS. Every pump bench
 simulates the drawn DAC unit array from its extracted netlist (capacitance
@@ -141,42 +141,42 @@ The sign-off budget is a ratio, because hosts differ in speed by two times
 or more: the user time of `time bash .ci/run` over the figure that
 `../shared/tools/yardstick` prints (the user time of a fixed ngspice run,
 fastest of five), taken right before and right after the run on the same
-idle machine, the smaller one counting. The limit is 550. Both runs below
+idle machine, the smaller one counting. The limit is 550. The runs below
 were made from a clean clone with an empty HOME, ../shared beside the clone
 and nothing else on the 8-core machine.
 
-| Figure | Run of f6c3948 | Run of 8e39886 (final) |
-|---|---|---|
-| wall time | 11 min 10 s | 10 min 11 s |
-| user time | 77.8 CPU-minutes (4665 s) | 69.9 CPU-minutes (4193 s) |
-| yardstick before / after | 10.27 s / 9.86 s | 11.23 s / 9.84 s |
-| spread of the five yardstick runs before / after | 10.27 s to 12.12 s / 9.86 s to 10.83 s | 11.23 s to 14.12 s / 9.84 s to 10.91 s |
-| ratio | 473 | 426 |
+| Figure | Run of f6c3948 | Run of 8e39886 | Run of faaf552 (final) |
+|---|---|---|---|
+| wall time | 11 min 10 s | 10 min 11 s | 10 min 32 s |
+| user time | 77.8 CPU-minutes (4665 s) | 69.9 CPU-minutes (4193 s) | 72.5 CPU-minutes (4350 s) |
+| yardstick before / after | 10.27 s / 9.86 s | 11.23 s / 9.84 s | 10.15 s / 9.81 s |
+| spread of the five yardstick runs before / after | 10.27 s to 12.12 s / 9.86 s to 10.83 s | 11.23 s to 14.12 s / 9.84 s to 10.91 s | 10.15 s to 11.09 s / 9.81 s to 11.10 s |
+| ratio | 473 | 426 | 443 |
 
 Earlier runs of the former circuit read between 483 and 543 on the same
 host (design notes 6.8), with a spread of about 12 % from the host alone.
-The two runs differ by 10 % in CPU time on the same benches, which is the
-host's own spread. On a machine with two cores a run of 70 to 78
+The three runs differ by up to 10 % in CPU time on the same benches,
+which is the host's own spread. On a machine with two cores a run of 70 to 78
 CPU-minutes takes about 35 to 40 minutes. The time of each bench below,
-from the run of 8e39886, was read from its run
+from the run of faaf552, was read from its run
 folders by `scripts/bench_times.py`, with eight runs sharing eight cores,
 so it is wall time per run, close to its CPU time. The faults, DRC, LVS,
 extraction and pytest take the rest.
 
 | Bench | Runs | Time per run | Total |
 |---|---|---|---|
-| trim (the ss_cold runs also at 85 C) | 15 | 1.6 to 3.3 min | 34.1 min |
-| model | 3 | 1.6 to 2.9 min | 7.2 min |
-| loop_gain | 3 | 1.6 to 1.7 min | 4.9 min |
-| startup (nominal and two samples a corner) | 9 | 0.4 to 0.5 min | 4.0 min |
-| dac_fs (array configuration, with its nominal row) | 16 | 0.1 to 0.4 min | 3.9 min |
+| trim (the ss_cold runs also at 85 C) | 15 | 1.5 to 3.4 min | 34.5 min |
+| model | 3 | 1.8 to 3.1 min | 7.5 min |
+| loop_gain | 3 | 1.7 to 1.9 min | 5.2 min |
+| dac_fs (array configuration, with its nominal row) | 16 | 0.1 to 0.4 min | 4.3 min |
+| startup (nominal and two samples a corner) | 9 | 0.4 to 0.5 min | 4.1 min |
 | dac_inl | 10 | 0.3 to 0.4 min | 3.5 min |
-| replica_loop | 3 | 0.6 to 1.4 min | 2.8 min |
-| pulse8 | 3 | 0.7 min | 2.1 min |
-| windup | 3 | 0.6 min | 1.8 min |
-| rep_train | 3 | 0.4 min | 1.1 min |
-| ota_loop, servo_loop, noise, cmfb_loop | 3 each | under 0.3 min | 2.2 min |
-| ctrl_flow, ctrl_bench | 1 each | 0.7 min, under 1 s | 0.7 min |
+| replica_loop | 3 | 0.6 to 1.3 min | 2.6 min |
+| pulse8 | 3 | 0.6 to 0.7 min | 2.0 min |
+| windup | 3 | 0.6 to 0.7 min | 2.0 min |
+| rep_train | 3 | 0.4 min | 1.3 min |
+| ota_loop, servo_loop, noise, cmfb_loop | 3 each | 0.4 min at most | 2.2 min |
+| ctrl_flow, ctrl_bench | 1 each | 0.8 min, under 1 s | 0.8 min |
 | power | 1 | 0.6 min | 0.6 min |
 
 The replica_loop run at tt is the longest of its three, because its cold
